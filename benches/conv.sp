@@ -1,0 +1,117 @@
+* Rakora conversion gain, two-tone transient at the stored code
+
+.include spice/rakora_top.sp
+.include trim/typical_code.sp
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+
+XDUT  rfp rfn loip loin loqp loqn ifp ifn code3 code2 code1 code0 vdd 0  rakora_top
+
+Vdd   vdd  0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Sources
+* ----------------------------------------------------------------------------
+
+* RF, two tones from 100 ohm differential
+.param arf = 10m
+Vrp1  rp1  0    sin(0 {arf} 24.1e9 0 0 0)
+Vrp2  rfsp rp1  sin(0 {arf} 24.3e9 0 0 0)
+Vrn1  rn1  0    sin(0 {arf} 24.1e9 0 0 180)
+Vrn2  rfsn rn1  sin(0 {arf} 24.3e9 0 0 180)
+Rsp   rfsp rfp  50
+Rsn   rfsn rfn  50
+
+* LO, 0 dBm per differential phase from 100 ohm
+.param alo = 0.4472
+Vlip  slip 0  sin(0 {alo} 12e9 0 0 0)
+Vlin  slin 0  sin(0 {alo} 12e9 0 0 180)
+Vlqp  slqp 0  sin(0 {alo} 12e9 0 0 90)
+Vlqn  slqn 0  sin(0 {alo} 12e9 0 0 270)
+Rlip  slip loip  50
+Rlin  slin loin  50
+Rlqp  slqp loqp  50
+Rlqn  slqn loqn  50
+
+* code pins, CMOS levels through 1 kohm
+Vc3   sc3  0  {vdd*floor(code/8)}
+Vc2   sc2  0  {vdd*(floor(code/4) - 2*floor(code/8))}
+Vc1   sc1  0  {vdd*(floor(code/2) - 2*floor(code/4))}
+Vc0   sc0  0  {vdd*(code - 2*floor(code/2))}
+Rc3   sc3  code3  1k
+Rc2   sc2  code2  1k
+Rc1   sc1  code1  1k
+Rc0   sc0  code0  1k
+
+* IF load
+Rif   ifp  ifn  2k
+Cifp  ifp  0    0.3p
+Cifn  ifn  0    0.3p
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+
+.save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xmix.gip)
+.save v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail)
+
+.meas tran code param='code'
+
+.control
+tran 0.5p 15n 0 0.5p
+linearize v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xmix.gip) v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail)
+
+* 10 ns window, whole periods of every tone
+let last  = length(time) - 2
+let first = last + 1 - 20000
+let tone_t = time[first, last]
+
+* RF port
+let tone_sig = v(rfp)[first, last] - v(rfn)[first, last]
+let tone_f = 24.1e9
+benches/tone_phasor
+let rf100 = tone_amp
+let tone_f = 24.3e9
+benches/tone_phasor
+let rf300 = tone_amp
+
+* IF output
+let tone_sig = v(ifp)[first, last] - v(ifn)[first, last]
+let tone_f = 100e6
+benches/tone_phasor
+let if100 = tone_amp
+let tone_f = 300e6
+benches/tone_phasor
+let if300 = tone_amp
+
+let gain_db        = db(if100/rf100)
+let gain300_rel_db = db(if300/rf300) - gain_db
+
+* LO drive
+let tone_sig = v(xdut.xmix.gip)[first, last]
+let tone_f = 12e9
+benches/tone_phasor
+let lo_gate_v = tone_amp
+let vdsp = v(xdut.lobip)[first, last] - v(xdut.xloi.tail)[first, last]
+let vdsn = v(xdut.lobin)[first, last] - v(xdut.xloi.tail)[first, last]
+let vdgp = v(xdut.lobip)[first, last] - v(xdut.xloi.gatep)[first, last]
+let vdgn = v(xdut.lobin)[first, last] - v(xdut.xloi.gaten)[first, last]
+let lo_vds_peak_v = vecmax(vdsp)
+if vecmax(vdsn) > lo_vds_peak_v
+  let lo_vds_peak_v = vecmax(vdsn)
+end
+let lo_vdg_peak_v = vecmax(vdgp)
+if vecmax(vdgn) > lo_vdg_peak_v
+  let lo_vdg_peak_v = vecmax(vdgn)
+end
+
+echo "gain_db = $&gain_db"
+echo "gain300_rel_db = $&gain300_rel_db"
+echo "lo_gate_v = $&lo_gate_v"
+echo "lo_vds_peak_v = $&lo_vds_peak_v"
+echo "lo_vdg_peak_v = $&lo_vdg_peak_v"
+.endc
+
+.end

@@ -1,0 +1,104 @@
+* Rakora idle output, 2LO leakage and supply power with the LO on
+
+.include spice/rakora_top.sp
+.include trim/typical_code.sp
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+
+XDUT  rfp rfn loip loin loqp loqn ifp ifn code3 code2 code1 code0 vdd 0  rakora_top
+
+Vdd   vdd  0  {vdd}
+
+* RF port terminated in 100 ohm differential
+Rtp   rfp  0  50
+Rtn   rfn  0  50
+
+* LO, 0 dBm per differential phase from 100 ohm
+.param alo = 0.4472
+Vlip  slip 0  sin(0 {alo} 12e9 0 0 0)
+Vlin  slin 0  sin(0 {alo} 12e9 0 0 180)
+Vlqp  slqp 0  sin(0 {alo} 12e9 0 0 90)
+Vlqn  slqn 0  sin(0 {alo} 12e9 0 0 270)
+Rlip  slip loip  50
+Rlin  slin loin  50
+Rlqp  slqp loqp  50
+Rlqn  slqn loqn  50
+
+* code pins
+Vc3   sc3  0  {vdd*floor(code/8)}
+Vc2   sc2  0  {vdd*(floor(code/4) - 2*floor(code/8))}
+Vc1   sc1  0  {vdd*(floor(code/2) - 2*floor(code/4))}
+Vc0   sc0  0  {vdd*(code - 2*floor(code/2))}
+Rc3   sc3  code3  1k
+Rc2   sc2  code2  1k
+Rc1   sc1  code1  1k
+Rc0   sc0  code0  1k
+
+* IF load
+Rif   ifp  ifn  2k
+Cifp  ifp  0    0.3p
+Cifn  ifn  0    0.3p
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+
+.save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn) v(xdut.xmix.gip) v(vdd) i(vdd)
+.save v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail)
+
+.control
+tran 1p 16n 0 1p
+linearize v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn) v(xdut.xmix.gip) v(vdd) i(vdd) v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail)
+
+* 10 ns window
+let last  = length(time) - 2
+let first = last + 1 - 10000
+let tone_t = time[first, last]
+
+* output offset
+let offset_mv = 1e3*abs(mean(v(ifp)[first, last] - v(ifn)[first, last]))
+
+* 2LO into the RF termination
+let tone_sig = v(rfp)[first, last] - v(rfn)[first, last]
+let tone_f = 24e9
+benches/tone_phasor
+let p2lo_dbm = 10*log10(1e3*tone_amp^2/(2*100))
+
+* 2LO at the collectors
+let tone_sig = v(xdut.rfcp)[first, last] - v(xdut.rfcn)[first, last]
+benches/tone_phasor
+let col2lo_mv = 1e3*tone_amp
+
+* supply
+let supply_mw = -1e3*mean(v(vdd)[first, last]*i(vdd)[first, last])
+
+* LO drive
+let tone_sig = v(xdut.xmix.gip)[first, last]
+let tone_f = 12e9
+benches/tone_phasor
+let lo_gate_v = tone_amp
+let vdsp = v(xdut.lobip)[first, last] - v(xdut.xloi.tail)[first, last]
+let vdsn = v(xdut.lobin)[first, last] - v(xdut.xloi.tail)[first, last]
+let vdgp = v(xdut.lobip)[first, last] - v(xdut.xloi.gatep)[first, last]
+let vdgn = v(xdut.lobin)[first, last] - v(xdut.xloi.gaten)[first, last]
+let lo_vds_peak_v = vecmax(vdsp)
+if vecmax(vdsn) > lo_vds_peak_v
+  let lo_vds_peak_v = vecmax(vdsn)
+end
+let lo_vdg_peak_v = vecmax(vdgp)
+if vecmax(vdgn) > lo_vdg_peak_v
+  let lo_vdg_peak_v = vecmax(vdgn)
+end
+
+echo "offset_mv = $&offset_mv"
+echo "p2lo_dbm = $&p2lo_dbm"
+echo "col2lo_mv = $&col2lo_mv"
+echo "supply_mw = $&supply_mw"
+echo "lo_gate_v = $&lo_gate_v"
+echo "lo_vds_peak_v = $&lo_vds_peak_v"
+echo "lo_vdg_peak_v = $&lo_vdg_peak_v"
+.endc
+
+.end

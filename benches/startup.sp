@@ -1,0 +1,61 @@
+* Rakora bias reference start-up from a supply ramp
+
+* ----------------------------------------------------------------------------
+* Mirror loads
+* ----------------------------------------------------------------------------
+
+* Each output drives the diode of the stage it biases.
+.subckt bias_loads IPRE ILOI ILOQ IIF VDD
+XQ1   IPRE  IPRE  QE   0    npn13G2       Nx=1                                                   $ pre-amplifier reference diode
+XRE   QE    0     0         rppd          w=4u   l=0.64u  b=0                                      $ 59 ohm ballast, as in the pre-amplifier
+XNI   ILOI  ILOI  0    0    sg13_lv_nmos  w=16u  l=1u     ng=8  as=2.4p ad=2.4p ps=20u  pd=20u   $ LO buffer tail diode
+XNQ   ILOQ  ILOQ  0    0    sg13_lv_nmos  w=16u  l=1u     ng=8  as=2.4p ad=2.4p ps=20u  pd=20u   $ LO buffer tail diode
+XPF   IIF   IIF   VDD  VDD  sg13_lv_pmos  w=4u   l=0.5u   ng=1  as=1.1p ad=1.1p ps=8.6u pd=8.6u  $ IF buffer tail diode
+.ends bias_loads
+
+* ----------------------------------------------------------------------------
+* Conducting operating point
+* ----------------------------------------------------------------------------
+
+* The settled value comes from this copy, held in the conducting state, and
+* never from the end of the ramp, which would agree with a core stuck off.
+VON    SON   0  {vdd}
+XON    PON ILON IQON IFON SON 0  bias
+XLON   PON ILON IQON IFON SON    bias_loads
+.nodeset v(xon.ng)=0.35 v(xon.pg)=0.7
+
+* ----------------------------------------------------------------------------
+* Supply ramp
+* ----------------------------------------------------------------------------
+
+VRA    SRA   0  pwl(0 0 10u {vdd})
+XRAMP  PRA ILRA IQRA IFRA SRA 0  bias
+XLRA   PRA ILRA IQRA IFRA SRA    bias_loads
+
+* thermal voltage
+BUT    UT    0  v = 1.380649e-23*(temper + 273.15)/1.602176634e-19
+
+.control
+op
+let rcore  = (v(son) - v(xon.rs))/@n.xon.xmp2.nsg13_lv_pmos[ids]
+let ion    = @n.xon.xmp2.nsg13_lv_pmos[ids]
+
+* design current n UT ln(K) / R, with n fitted at tt in moderate inversion
+let ides   = 1.75*v(ut)*ln(8)/rcore
+
+tran 20n 20u
+let last   = length(time) - 1
+let iramp  = (v(sra)[last] - v(xramp.rs)[last])/op1.rcore
+
+let iref_ua         = 1e6*iramp
+let iref_settled_ua = 1e6*op1.ion
+let iref_error_pct  = 100*abs(iramp - op1.ion)/op1.ion
+let iref_band_pct   = 100*(iramp/op1.ides - 1)
+
+echo "iref_ua = $&iref_ua"
+echo "iref_settled_ua = $&iref_settled_ua"
+echo "iref_error_pct = $&iref_error_pct"
+echo "iref_band_pct = $&iref_band_pct"
+.endc
+
+.end
