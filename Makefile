@@ -6,9 +6,9 @@ SHELL     := /bin/bash
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRIM_DIR  := build/trim
 CODES     := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-SOURCES   := $(wildcard spice/*.sp) models/coil.sp benches/conv.sp benches/tone_phasor
+SOURCES   := $(wildcard spice/*.sp) models/coil.sp benches/conv.sp benches/harness.sp benches/tone_phasor
 
-.PHONY: gain check signoff pending test trim clean
+.PHONY: gain check signoff test trim bench clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -22,21 +22,25 @@ gain:
 # Checks
 # ----------------------------------------------------------------------------
 
-check: signoff pending test
-
-# SIGNOFF FAIL exits 1 and SIGNOFF ERROR exits 2, and both stop the check.
-signoff:
-	@for config in $(CONFIGS); do \
+# Every configuration runs and the tests run even after a failure, so the
+# log is whole. SIGNOFF FAIL exits 1 and SIGNOFF ERROR exits 2.
+check:
+	@status=0; start=$$(date +%s); \
+	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    signoff run $$config || status=1; \
+	done; \
+	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
+	echo "== signoff/pending"; \
+	cat signoff/pending || status=1; \
+	echo "== project tests"; \
+	tclsh tests/run.tcl || status=1; \
+	exit $$status
 
-pending:
-	@echo "== signoff/pending"
-	@cat signoff/pending
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test:
-	@echo "== project tests"
 	@tclsh tests/run.tcl
 
 # ----------------------------------------------------------------------------
@@ -44,12 +48,21 @@ test:
 # ----------------------------------------------------------------------------
 
 # Run as 'make -j8 trim'. Each code is one whole-circuit conv run at tt.
-trim: $(foreach code,$(CODES),$(TRIM_DIR)/code_$(code)/run.log)
-	tclsh trim/sweep.tcl pick $(TRIM_DIR) trim/typical_code.sp
+trim: $(foreach code,$(CODES),$(TRIM_DIR)/code_$(code)/done)
+	tclsh trim/sweep.tcl $(TRIM_DIR) trim/typical_code.sp
 
-$(TRIM_DIR)/code_%/run.log: $(SOURCES) trim/sweep.tcl trim/pick.tcl
-	tclsh trim/sweep.tcl deck $* $(TRIM_DIR)/code_$*
-	cd $(TRIM_DIR)/code_$* && ngspice -b run.sp > run.log.part 2>&1 && mv run.log.part run.log
+$(TRIM_DIR)/code_%/done: $(SOURCES) benches/run_bench.tcl
+	tclsh benches/run_bench.tcl conv tt $(TRIM_DIR)/code_$* code=$*
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Block benches
+# ----------------------------------------------------------------------------
+
+# make bench BENCH=preamp_block CORNER=slow_cold
+CORNER ?= tt
+bench:
+	tclsh benches/run_bench.tcl $(BENCH) $(CORNER) build/bench/$(BENCH)/$(CORNER)
 
 clean:
 	rm -rf build

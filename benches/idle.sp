@@ -2,6 +2,7 @@
 
 .include spice/rakora_top.sp
 .include trim/typical_code.sp
+.include benches/harness.sp
 
 * ----------------------------------------------------------------------------
 * Device under test
@@ -16,30 +17,13 @@ Rtp   rfp  0  50
 Rtn   rfn  0  50
 
 * LO, 0 dBm per differential phase from 100 ohm
-.param alo = 0.4472
-Vlip  slip 0  sin(0 {alo} 12e9 0 0 0)
-Vlin  slin 0  sin(0 {alo} 12e9 0 0 180)
-Vlqp  slqp 0  sin(0 {alo} 12e9 0 0 90)
-Vlqn  slqn 0  sin(0 {alo} 12e9 0 0 270)
-Rlip  slip loip  50
-Rlin  slin loin  50
-Rlqp  slqp loqp  50
-Rlqn  slqn loqn  50
+XLO   loip loin loqp loqn  lo_drive
 
 * code pins
-Vc3   sc3  0  {vdd*floor(code/8)}
-Vc2   sc2  0  {vdd*(floor(code/4) - 2*floor(code/8))}
-Vc1   sc1  0  {vdd*(floor(code/2) - 2*floor(code/4))}
-Vc0   sc0  0  {vdd*(code - 2*floor(code/2))}
-Rc3   sc3  code3  1k
-Rc2   sc2  code2  1k
-Rc1   sc1  code1  1k
-Rc0   sc0  code0  1k
+XCODE code3 code2 code1 code0  code_pins  code={code}
 
 * IF load
-Rif   ifp  ifn  2k
-Cifp  ifp  0    0.3p
-Cifn  ifn  0    0.3p
+XIFL  ifp ifn  if_load
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -49,12 +33,12 @@ Cifn  ifn  0    0.3p
 .save v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail)
 
 .control
-tran 1p 16n 0 1p
+tran 1p 12n 0 1p
 linearize v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn) v(xdut.xmix.gip) v(vdd) i(vdd) v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail)
 
-* 10 ns window
+* last 5 ns, whole periods of the LO and 2LO
 let last  = length(time) - 2
-let first = last + 1 - 10000
+let first = last + 1 - 5000
 let tone_t = time[first, last]
 
 * output offset

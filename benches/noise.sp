@@ -2,6 +2,7 @@
 
 .include spice/rakora_top.sp
 .include trim/typical_code.sp
+.include benches/harness.sp
 
 * ----------------------------------------------------------------------------
 * Whole circuit, for the mixer's conversion gain
@@ -17,28 +18,11 @@ Vrn   rfsn 0  sin(0 {arf} 24.2e9 0 0 180)
 Rsp   rfsp rfp  50
 Rsn   rfsn rfn  50
 
-.param alo = 0.4472
-Vlip  slip 0  sin(0 {alo} 12e9 0 0 0)
-Vlin  slin 0  sin(0 {alo} 12e9 0 0 180)
-Vlqp  slqp 0  sin(0 {alo} 12e9 0 0 90)
-Vlqn  slqn 0  sin(0 {alo} 12e9 0 0 270)
-Rlip  slip loip  50
-Rlin  slin loin  50
-Rlqp  slqp loqp  50
-Rlqn  slqn loqn  50
+XLO   loip loin loqp loqn  lo_drive
 
-Vc3   sc3  0  {vdd*floor(code/8)}
-Vc2   sc2  0  {vdd*(floor(code/4) - 2*floor(code/8))}
-Vc1   sc1  0  {vdd*(floor(code/2) - 2*floor(code/4))}
-Vc0   sc0  0  {vdd*(code - 2*floor(code/2))}
-Rc3   sc3  code3  1k
-Rc2   sc2  code2  1k
-Rc1   sc1  code1  1k
-Rc0   sc0  code0  1k
+XCODE code3 code2 code1 code0  code_pins  code={code}
 
-Rif   ifp  ifn  2k  noisy=0
-Cifp  ifp  0    0.3p
-Cifn  ifn  0    0.3p
+XIFL  ifp ifn  if_load
 
 * ----------------------------------------------------------------------------
 * Pre-amplifier alone, from 100 ohm, with the running mixer's load
@@ -51,8 +35,8 @@ Vnlq  nloq 0  0.6
 Vnif  nif  0  0.6
 
 Vns   nsp  nsn  dc 0 ac 1
-Rnp   nsp  nrp  50
-Rnn   nsn  nrn  50
+Rnp   nsp  nrp  50  noisy=0
+Rnn   nsn  nrn  50  noisy=0
 Rnb   nsn  0    1g  noisy=0
 
 * about 1.5 kohm a side behind the coupling cap, as the running mixer
@@ -74,36 +58,47 @@ Vblo  nbloi 0  0.6
 Vblq  nbloq 0  0.6
 Rfp   nfp  0  1k
 Rfn   nfn  0  1k
-Rof   nop  non  2k  noisy=0
-Cop   nop  0    0.3p
-Con   non  0    0.3p
+XIFN  nop non  if_load
+
+* thermal voltage at the corner's temperature
+BUT   ut   0  v = 1.380649e-23*(temper + 273.15)/1.602176634e-19
 
 * ----------------------------------------------------------------------------
 * Poly resistor noise check
 * ----------------------------------------------------------------------------
 
 XRCK  nrk  0  0  rppd  w=1u  l=3.6u  b=0
-Ick   0    nrk  dc 0 ac 1
+Ick   0    nrk  dc 1u ac 1
 
 .control
-let kt4 = 4*1.380649e-23*(27 + 273.15)
 
-* rppd must make thermal noise, or every figure below reads low
+* rppd must make thermal noise at the corner's temperature, or every figure
+* below reads low
 op
-let rck = v(nrk)/1e-30
+let kt4_chip = 4*1.602176634e-19*v(ut)
+let rck = v(nrk)/1u
+set kt4_chip = $&kt4_chip
+set rck = $&rck
 noise v(nrk) Ick lin 1 100e6 100e6
-let rnoise_ratio = onoise_spectrum[0]^2/(kt4*@xrck.nr1[r])
-setplot op1
+let rnoise_ratio = onoise_spectrum^2/($kt4_chip*$rck)
+set rnoise_ratio = $&rnoise_ratio
 
 * pre-amplifier noise factor at 24.1 GHz
+* The source resistors are noiseless here and the source noise is added at
+* 290 K, as the noise figure defines it, whatever the corner's temperature.
+let kt4_ref = 4*1.380649e-23*290
+set kt4_ref = $&kt4_ref
 noise v(ncp, ncn) Vns lin 1 24.1e9 24.1e9
-let s_col   = onoise_spectrum[0]^2
-let f_pre   = inoise_spectrum[0]^2/(kt4*100)
-setplot op1
+let gain_sq = (onoise_spectrum/inoise_spectrum)^2
+let f_pre   = 1 + inoise_spectrum^2/($kt4_ref*100)
+let s_col_src = gain_sq*$kt4_ref*100
+set f_pre = $&f_pre
+set s_col_src = $&s_col_src
 
-* IF chain noise at 200 MHz
+* IF chain noise at 200 MHz, from the buffer's own source resistance
 noise v(nop, non) Vns lin 1 200e6 200e6
-let s_if    = onoise_spectrum[0]^2
+let s_if = onoise_spectrum^2
+set s_if = $&s_if
 
 * mixer conversion gain, collectors to IF output
 save v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn)
@@ -122,16 +117,15 @@ benches/tone_phasor
 let g_ci = tone_amp/vcol
 
 * DSB: the source noise of both sidebands reaches the IF, as the signal does
-let s_col_src = noise1.s_col/noise1.f_pre
-let f_dsb     = noise1.f_pre + noise2.s_if/(2*g_ci^2*s_col_src)
+let f_dsb = $f_pre + $s_if/(2*g_ci^2*$s_col_src)
 
-let nf_pre_db   = 10*log10(noise1.f_pre)
-let nf_dsb_db   = 10*log10(f_dsb)
-let mixer_db    = db(g_ci)
-let rnoise      = noise0.rnoise_ratio
-echo "rppd_noise_ratio = $&rnoise"
+let rppd_noise_ratio = $rnoise_ratio
+let nf_pre_db        = 10*log10($f_pre)
+let mixer_if_gain_db = db(g_ci)
+let nf_dsb_db        = 10*log10(f_dsb)
+echo "rppd_noise_ratio = $&rppd_noise_ratio"
 echo "nf_pre_db = $&nf_pre_db"
-echo "mixer_if_gain_db = $&mixer_db"
+echo "mixer_if_gain_db = $&mixer_if_gain_db"
 echo "nf_dsb_db = $&nf_dsb_db"
 .endc
 

@@ -2,6 +2,7 @@
 
 .include spice/rakora_top.sp
 .include trim/typical_code.sp
+.include benches/harness.sp
 
 * ----------------------------------------------------------------------------
 * Whole circuit, LO on
@@ -12,12 +13,15 @@ XDUT  rfp rfn loip loin loqp loqn ifp ifn code3 code2 code1 code0 vdd 0  rakora_
 Vdd   vdd  0  {vdd}
 
 * RF, three tones from 100 ohm differential
+* The tones sit on a 200 MHz grid for the 5 ns window. The mid-band tone is
+* 24.2 GHz, because 24.0 GHz is exactly 2LO and would read the LO leakage as
+* a reflection.
 * Each set holds no tone whose image about 2LO (48 GHz less the tone) is also
 * in the set, because the mixer reflects a tone's image back to the port.
 .param arf = 5m
 .param fa = 22.0e9
 .param fb = 23.0e9
-.param fc = 24.1e9
+.param fc = 24.2e9
 Vra   ra   0     dc 0 ac 0.5 sin(0 {arf} {fa} 0 0 0)
 Vrb   rb   ra    sin(0 {arf} {fb} 0 0 0)
 Vrc   rfs  rb    sin(0 {arf} {fc} 0 0 0)
@@ -26,30 +30,13 @@ Rsp   rfs  rfp   50
 Rsn   rfsn rfn   50
 
 * LO, 0 dBm per differential phase from 100 ohm
-.param alo = 0.4472
-Vlip  slip 0  sin(0 {alo} 12e9 0 0 0)
-Vlin  slin 0  sin(0 {alo} 12e9 0 0 180)
-Vlqp  slqp 0  sin(0 {alo} 12e9 0 0 90)
-Vlqn  slqn 0  sin(0 {alo} 12e9 0 0 270)
-Rlip  slip loip  50
-Rlin  slin loin  50
-Rlqp  slqp loqp  50
-Rlqn  slqn loqn  50
+XLO   loip loin loqp loqn  lo_drive
 
 * code pins
-Vc3   sc3  0  {vdd*floor(code/8)}
-Vc2   sc2  0  {vdd*(floor(code/4) - 2*floor(code/8))}
-Vc1   sc1  0  {vdd*(floor(code/2) - 2*floor(code/4))}
-Vc0   sc0  0  {vdd*(code - 2*floor(code/2))}
-Rc3   sc3  code3  1k
-Rc2   sc2  code2  1k
-Rc1   sc1  code1  1k
-Rc0   sc0  code0  1k
+XCODE code3 code2 code1 code0  code_pins  code={code}
 
 * IF load
-Rif   ifp  ifn  2k
-Cifp  ifp  0    0.3p
-Cifn  ifn  0    0.3p
+XIFL  ifp ifn  if_load
 
 * ----------------------------------------------------------------------------
 * Pre-amplifier alone, four 50 ohm ports
@@ -107,10 +94,10 @@ echo "s11_lo_off_db = $&s11_lo_off_db"
 
 * match with the LO on, two runs of three tones
 save v(rfp) v(rfn) v(rfs) v(rfsn)
-tran 1p 12n 0 1p
+tran 1p 7n 0 1p
 linearize v(rfp) v(rfn) v(rfs) v(rfsn)
 let last    = length(time) - 2
-let first   = last + 1 - 10000
+let first   = last + 1 - 5000
 let tone_t  = time[first, last]
 let port_v  = v(rfp)[first, last] - v(rfn)[first, last]
 let port_i  = (v(rfs)[first, last] - v(rfp)[first, last] - v(rfsn)[first, last] + v(rfn)[first, last])/100
@@ -121,25 +108,25 @@ set s11_22g_db = $&gamma_db
 let tone_f  = 23e9
 benches/port_gamma
 set s11_23g_db = $&gamma_db
-let tone_f  = 24.1e9
+let tone_f  = 24.2e9
 benches/port_gamma
 set s11_24g_db = $&gamma_db
 
-alterparam fa = 24.5e9
+alterparam fa = 24.6e9
 alterparam fb = 25.0e9
 alterparam fc = 26.0e9
 reset
-tran 1p 12n 0 1p
+tran 1p 7n 0 1p
 linearize v(rfp) v(rfn) v(rfs) v(rfsn)
 let last    = length(time) - 2
-let first   = last + 1 - 10000
+let first   = last + 1 - 5000
 let tone_t  = time[first, last]
 let port_v  = v(rfp)[first, last] - v(rfn)[first, last]
 let port_i  = (v(rfs)[first, last] - v(rfp)[first, last] - v(rfsn)[first, last] + v(rfn)[first, last])/100
 let port_z0 = 100
-let tone_f  = 24.5e9
+let tone_f  = 24.6e9
 benches/port_gamma
-set s11_24g5_db = $&gamma_db
+set s11_24g6_db = $&gamma_db
 let tone_f  = 25e9
 benches/port_gamma
 set s11_25g_db = $&gamma_db
@@ -153,14 +140,14 @@ let s11_all = vector(6)
 let s11_all[0] = $s11_22g_db
 let s11_all[1] = $s11_23g_db
 let s11_all[2] = $s11_24g_db
-let s11_all[3] = $s11_24g5_db
+let s11_all[3] = $s11_24g6_db
 let s11_all[4] = $s11_25g_db
 let s11_all[5] = $s11_26g_db
 let s11_db = vecmax(s11_all)
 echo "s11_22g_db = $s11_22g_db"
 echo "s11_23g_db = $s11_23g_db"
 echo "s11_24g_db = $s11_24g_db"
-echo "s11_24g5_db = $s11_24g5_db"
+echo "s11_24g6_db = $s11_24g6_db"
 echo "s11_25g_db = $s11_25g_db"
 echo "s11_26g_db = $s11_26g_db"
 echo "s11_db = $&s11_db"

@@ -43,6 +43,7 @@ let ion    = @n.xon.xmp2.nsg13_lv_pmos[ids]
 * design current n UT ln(K) / R, with n fitted at tt in moderate inversion
 let ides   = 1.75*v(ut)*ln(8)/rcore
 
+save v(sra) v(xramp.rs)
 tran 20n 20u
 let last   = length(time) - 1
 let iramp  = (v(sra)[last] - v(xramp.rs)[last])/op1.rcore

@@ -11,7 +11,7 @@ XWT   TAIL   VSS    cparasitic  c=10f                                           
 
 * input pair
 * The pair crosses to the outputs, so OUTP follows INP with no sign change.
-XMP   OUTN   INP    TAIL  VDD  sg13_lv_pmos  w=96u  l=0.13u ng=24  as=14p   ad=14p   ps=110u  pd=110u  $ near weak inversion for gm/Id of 20
+XMP   OUTN   INP    TAIL  VDD  sg13_lv_pmos  w=96u  l=0.13u ng=24  as=14p   ad=14p   ps=110u  pd=110u  $ wide for gm/Id, 3.7 mS at 0.25 mA
 XMN   OUTP   INN    TAIL  VDD  sg13_lv_pmos  w=96u  l=0.13u ng=24  as=14p   ad=14p   ps=110u  pd=110u  $ matches XMP
 
 * loads

@@ -35,10 +35,12 @@ XM1   OUTN   GATEP  TAIL   VSS  sg13_lv_nmos  w=24u  l=0.13u  ng=12  as=3.5p  ad
 XM2   OUTP   GATEN  TAIL   VSS  sg13_lv_nmos  w=24u  l=0.13u  ng=12  as=3.5p  ad=3.5p  ps=30u  pd=30u   $ as XM1
 
 * loads
-XL1   VDD    OUTP   coil12             l=1.62n               $ 12 GHz with the 109 fF measured a side
-XL2   VDD    OUTN   coil12             l=1.62n               $ as XL1
+XL1   VDD    OUTP   coil12             l=1.5n                $ 12 GHz with about 120 fF a side
+XL2   VDD    OUTN   coil12             l=1.5n                $ as XL1
 XR4   VDD    OUTP   VSS  rppd          w=2u    l=7.04u b=0   $ 950 ohm, with the coil loss gives Rp near 480 ohm
 XR5   VDD    OUTN   VSS  rppd          w=2u    l=7.04u b=0   $ as XR4
+XC6   OUTP   VSS    cparasitic         c=10f                 $ drain wiring to the mixer core
+XC7   OUTN   VSS    cparasitic         c=10f                 $ as XC6
 
 * ----------------------------------------------------------------------------
 * Bias

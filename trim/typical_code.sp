@@ -2,5 +2,5 @@
 * typical_code.sp    Stored gate bias code (generated)
 * ----------------------------------------------------------------------------
 
-* Written by trim/sweep.tcl (make trim); do not edit.
+* Written by 'make trim' from the transistor sweep at tt. Do not edit.
 .param code = 10

@@ -1,0 +1,142 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    Rakora design review findings and their cover
+.. ---------------------------------------------------------------------------
+
+=====================
+Rakora design review
+=====================
+
+1. Plan review
+==============
+
+The plan in the Rakora Architecture was reviewed before any circuit was
+drawn. Each finding below was shown with a worked case at its worst corner.
+The fix is now part of the design, and the last column names the bench and
+figure that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - A 3 mA LO tail into a 633 ohm tank asks for 1.2 V a side, so the pair
+       clips and the off device sees 1.6 to 2.0 V of Vds and Vdg at
+       fast_hot against the model's 1.5 V.
+     - serious
+     - Tail 1.5 mA at tt (PTAT), tank de-Q'd to about 480 ohm, swing set by
+       (2/pi) I Rp.
+     - conv and idle print lo_gate_v, lo_vds_peak_v and lo_vdg_peak_v at
+       every corner.
+   * - DR2
+     - With the LO on the mixer is a light load, so an undamped collector
+       tank gives over 30 dB, a Miller capacitance above Cpi, and an S11 and
+       mu that depend on the mixer.
+     - serious
+     - Collector de-Q'd with a 67 ohm rppd (14 dB at tt), 10.5 fF
+       neutralisation cap_cmim, S11 measured with the LO running.
+     - sparam.s11_db (transient reflection, LO on), sparam.mu_min, and
+       sparam.s11_lo_off_db for comparison.
+   * - DR3
+     - A constant-gm bias moves the pre-amplifier current by 3 to 4 times
+       over the corners, which detunes the input match to about -4 dB at
+       slow_cold. Self-heating adds about 27 K in the pair.
+     - serious
+     - Weak-inversion beta multiplier (I = n UT ln(K)/R), emitter ballast
+       rppd in the pair and the reference diode.
+     - sparam.s11_db and startup.iref_error_pct at every corner.
+   * - DR4
+     - A dead code 0 gives a NaN gain that a naive maximum picks, and codes
+       0 and 15 have only one neighbour.
+     - serious
+     - VG spans 0.125 to 0.59 of VDD. The pick fails on a missing or
+       non-finite gain and on a best code at 0 or 15.
+     - Tests pick_rejects_nan, pick_rejects_missing_code,
+       pick_rejects_code_0, pick_rejects_code_15 and the two-maxima cases in
+       both orders.
+   * - DR5
+     - The first CPU budget was summed wrongly and a conv run per code put
+       CI past its time limit.
+     - serious
+     - One 15 ns two-tone run gives the gain at 100 and 300 MHz together.
+     - The README records the CI wall time and the longest bench.
+   * - DR6
+     - A constant-gm current raises the IF output level to 0.22 V at
+       fast_hot, which pushes the PMOS pair towards triode.
+     - minor
+     - PTAT tail into rppd loads, so the level tracks UT.
+     - benches/if_buffer_block.sp prints if_level_v at every corner.
+   * - DR7
+     - The offset budget left out 2LO self-mixing at the RF nodes.
+     - minor
+     - Both parts kept in the offset budget.
+     - idle.offset_mv and idle.p2lo_dbm over 20 samples, and
+       idle.col2lo_mv.
+   * - DR8
+     - The mixer output pole was placed above 1.5 GHz, but a 1 kohm source
+       into 185 fF puts it near 0.85 GHz.
+     - minor
+     - Budget corrected.
+     - conv.gain300_rel_db at every corner.
+   * - DR9
+     - Biasing the switches at threshold was said to stop the subharmonic
+       commutation.
+     - not taken
+     - The quads are in series, so a path conducts only while its I and Q
+       switches both conduct, and half-cycle conduction is the optimum
+       (Kodkani and Larson, Sections II-A and II-C).
+     - conv.gain_db at the stored code.
+
+2. Second plan review
+=====================
+
+A second reading of the plan and the specification found three more cases.
+Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR10
+     - The plan trims again at each corner's own supply and temperature. The
+       part stores one code at test, and VG is a fraction of VDD while the
+       threshold follows temperature, so a code stored at 1.2 V and 27 C
+       biases a cold part at 1.08 V about 75 mV low. Rows passed at a
+       re-trimmed code are never simulated at the code that the part uses.
+     - serious
+     - conv simulates every corner at the code stored from the tt sweep at
+       1.2 V and 27 C, never at a code found at the corner. When the trim
+       routine is added it runs at 1.2 V and 27 C for each process corner,
+       and the gain, bandwidth and model rows use that code at the
+       corner's own supply and temperature.
+     - conv.gain_db and conv.gain300_rel_db at every corner, with
+       trim/typical_code.sp.
+   * - DR11
+     - The beta multiplier has a stable state near zero current. A
+       start-up figure taken against the end of the same ramp reads near 0 %
+       when the core never starts.
+     - serious
+     - The settled value comes from a separate copy held in the conducting
+       state by .nodeset, the error is a magnitude, and the current must lie
+       within 15 % of n UT ln(K)/R.
+     - startup.iref_error_pct (row startup) and startup.iref_band_pct (row
+       startup_band).
+   * - DR12
+     - The neutralisation caps add to Cmu for common-mode signals, and the
+       pair has no tail, so a user's balun with a poor common-mode
+       termination can make the pair oscillate while the differential mu
+       passes.
+     - serious
+     - mu is computed for the differential and the common-mode two-port
+       from 1 to 100 GHz, and sparam.mu_min is the smaller.
+     - sparam.mu_min (row stability) and sparam.mu_cm_min (row
+       stability_common_mode).
