@@ -28,7 +28,7 @@ The two switch quads are in series (Kodkani and Larson, Section II-A). A path fr
 
 ## 2. Results
 
-Every figure below comes from one run of `signoff run signoff/rakora.toml` on 2026-12-20, on the schematic view (no block is drawn yet), at the stored code 10. The offset and leakage rows are the worst of 20 fixed-seed mismatch samples at tt. The verdict of that run is SIGNOFF OPEN: every binding row is met except model_gain, whose model is not built.
+Every figure below comes from the `signoff run signoff/rakora.toml` inside one CI run (`bash .ci/run` in a clean clone with an empty HOME) on 2026-12-20. All are on the schematic view, because no block is drawn yet, at the stored code 10. The offset and leakage rows are the worst of 20 fixed-seed mismatch samples at tt. The verdict of that run is SIGNOFF OPEN: every binding row is met except model_gain, whose model is not built.
 
 | row | figure | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The stored code was chosen by `make -j8 trim`, a whole-circuit sweep at tt on th
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | gain | -8.50 | -7.95 | -7.43 | -5.97 | -3.32 | -0.23 | 2.42 | 4.32 | 5.49 | 6.04 | 6.11 | 5.79 | 5.14 | 4.21 | 3.02 | 1.57 |
 
-The whole sign-off run took 460 s of wall time on 8 cores. Its longest bench run was conv at fast_hot, about 220 s, against a budget of 15 minutes.
+That CI run took 403 s of wall time on 8 cores, of which the sign-off run took 401 s. Its longest bench run was conv at fast_hot, about 205 s, against a budget of 15 minutes.
 
 ## 3. Ports
 
