@@ -66,7 +66,7 @@ The stored code was chosen by `make -j8 trim`, a whole-circuit sweep at tt on th
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | gain | -8.50 | -7.95 | -7.43 | -5.97 | -3.32 | -0.23 | 2.42 | 4.32 | 5.49 | 6.04 | 6.11 | 5.79 | 5.14 | 4.21 | 3.02 | 1.57 |
 
-That CI run took 403 s of wall time on 8 cores, of which the sign-off run took 401 s. Its longest bench run was conv at fast_hot, about 205 s, against a budget of 15 minutes.
+That CI run took 403 s of wall time on 8 cores, nearly all of it in the sign-off run. Its longest bench run was conv at fast_hot, about 205 s, against a budget of 15 minutes.
 
 ## 3. Ports
 
