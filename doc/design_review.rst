@@ -119,7 +119,8 @@ Each held for the plan as written.
        and the gain, bandwidth and model rows use that code at the
        corner's own supply and temperature.
      - conv.gain_db and conv.gain300_rel_db at every corner, with
-       trim/typical_code.sp.
+       trim/typical_code.sp. At slow_cold the stored code 10 gives
+       -1.68 dB and code 13, which a re-trim there would pick, 2.89 dB.
    * - DR11
      - The beta multiplier has a stable state near zero current. A
        start-up figure taken against the end of the same ramp reads near 0 %
@@ -129,7 +130,8 @@ Each held for the plan as written.
        state by .nodeset, the error is a magnitude, and the current must lie
        within 15 % of n UT ln(K)/R.
      - startup.iref_error_pct (row startup) and startup.iref_band_pct (row
-       startup_band).
+       startup_band). With the start-up kick device removed, the core stays
+       at 0.5 nA at slow_cold and both figures read near 100 %.
    * - DR12
      - The neutralisation caps add to Cmu for common-mode signals, and the
        pair has no tail, so a user's balun with a poor common-mode
