@@ -120,7 +120,8 @@ Each held for the plan as written.
        corner's own supply and temperature.
      - conv.gain_db and conv.gain300_rel_db at every corner, with
        trim/typical_code.sp. At slow_cold the stored code 10 gives
-       -1.68 dB and code 13, which a re-trim there would pick, 2.89 dB.
+       -1.68 dB and code 13 gives 2.89 dB, so a re-trim there would report
+       at least 4.6 dB more than the part delivers.
    * - DR11
      - The beta multiplier has a stable state near zero current. A
        start-up figure taken against the end of the same ramp reads near 0 %
