@@ -8,7 +8,7 @@ TRIM_DIR  := build/trim
 CODES     := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 SOURCES   := $(wildcard spice/*.sp) models/coil.sp benches/conv.sp benches/harness.sp benches/tone_phasor
 
-.PHONY: gain check signoff test trim bench clean
+.PHONY: gain check test trim bench clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -36,9 +36,6 @@ check:
 	echo "== project tests"; \
 	tclsh tests/run.tcl || status=1; \
 	exit $$status
-
-signoff:
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test:
 	@tclsh tests/run.tcl

@@ -70,23 +70,10 @@ alter cwp = 1e-21
 alter cwn = 1e-21
 sp dec 40 1g 100g
 
-* mixed-mode conversion, ports 1 and 2 in, 3 and 4 out
-let dd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2) / 2
-let dd12 = (s_1_3 - s_1_4 - s_2_3 + s_2_4) / 2
-let dd21 = (s_3_1 - s_3_2 - s_4_1 + s_4_2) / 2
-let dd22 = (s_3_3 - s_3_4 - s_4_3 + s_4_4) / 2
-let cc11 = (s_1_1 + s_1_2 + s_2_1 + s_2_2) / 2
-let cc12 = (s_1_3 + s_1_4 + s_2_3 + s_2_4) / 2
-let cc21 = (s_3_1 + s_3_2 + s_4_1 + s_4_2) / 2
-let cc22 = (s_3_3 + s_3_4 + s_4_3 + s_4_4) / 2
-
-* Edwards-Sinsky mu
-let ddet  = dd11 * dd22 - dd12 * dd21
-let cdet  = cc11 * cc22 - cc12 * cc21
-let mu_dd = (1 - mag(dd11)^2) / (mag(dd22 - conj(dd11) * ddet) + mag(dd12 * dd21))
-let mu_cc = (1 - mag(cc11)^2) / (mag(cc22 - conj(cc11) * cdet) + mag(cc12 * cc21))
-let mu_dd_min = vecmin(mu_dd)
-let mu_cc_min = vecmin(mu_cc)
+* mu of both modes, ports 1 and 2 in, 3 and 4 out
+benches/preamp_mu
+let mu_dd_min = mu_diff_min
+let mu_cc_min = mu_cm_min
 let rev_dd = db(dd12)
 meas sp sdd12_db find rev_dd at=24.1e9
 echo "mu_dd_min = $&mu_dd_min"

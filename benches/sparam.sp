@@ -63,24 +63,7 @@ Vp4   pb4  0    dc 0 ac 0  portnum 4 z0 50
 
 * stability of the pre-amplifier's own two-port
 sp dec 40 1g 100g
-let dd11 = (s_1_1 - s_1_2 - s_2_1 + s_2_2)/2
-let dd12 = (s_1_3 - s_1_4 - s_2_3 + s_2_4)/2
-let dd21 = (s_3_1 - s_3_2 - s_4_1 + s_4_2)/2
-let dd22 = (s_3_3 - s_3_4 - s_4_3 + s_4_4)/2
-let cc11 = (s_1_1 + s_1_2 + s_2_1 + s_2_2)/2
-let cc12 = (s_1_3 + s_1_4 + s_2_3 + s_2_4)/2
-let cc21 = (s_3_1 + s_3_2 + s_4_1 + s_4_2)/2
-let cc22 = (s_3_3 + s_3_4 + s_4_3 + s_4_4)/2
-let ddet = dd11*dd22 - dd12*dd21
-let cdet = cc11*cc22 - cc12*cc21
-let mu_dd = (1 - mag(dd11)^2)/(mag(dd22 - conj(dd11)*ddet) + mag(dd12*dd21))
-let mu_cc = (1 - mag(cc11)^2)/(mag(cc22 - conj(cc11)*cdet) + mag(cc12*cc21))
-let mu_diff_min = vecmin(mu_dd)
-let mu_cm_min   = vecmin(mu_cc)
-let mu_min = mu_diff_min
-if mu_cm_min < mu_min
-  let mu_min = mu_cm_min
-end
+benches/preamp_mu
 echo "mu_diff_min = $&mu_diff_min"
 echo "mu_cm_min = $&mu_cm_min"
 echo "mu_min = $&mu_min"

@@ -110,7 +110,7 @@ The folders are listed below.
 |---|---|
 | spice/ | one subcircuit a file, and rakora_top.sp, which joins them |
 | models/ | coil.sp, the lumped coils |
-| benches/ | the sign-off decks (conv, sparam, idle, startup, noise), block benches, and the ngspice scripts tone_phasor and port_gamma |
+| benches/ | the sign-off decks (conv, sparam, idle, startup, noise), block benches, and the ngspice scripts tone_phasor, port_gamma and preamp_mu |
 | trim/ | the stored code, its sweep and its pick |
 | signoff/ | rakora.toml, the locked limits, pending |
 | tests/ | the project's own tests and their cases |

@@ -1,4 +1,4 @@
-# Tone phasor script: stale result on a missing input
+# Measurement scripts: stale result on a missing input
 
 ## 1. Failure
 
@@ -10,4 +10,4 @@ In ngspice a failed `let` leaves the old vector in place, as a failed `.meas` ke
 
 ## 3. Fix
 
-Both scripts (tone_phasor and port_gamma) now remove their result vectors with `unlet` before they compute. A missing input then leaves the figure undefined, the bench prints "name = " with no number, and signoff reports the figure as missing.
+Both scripts (tone_phasor and port_gamma) now remove their result vectors with `unlet` before they compute. The same fault was found in preamp_mu by the test mu_missing_data, where the mode terms of the previous call survived, and that script now removes its intermediate vectors as well. A missing input then leaves the figure undefined, the bench prints "name = " with no number, and signoff reports the figure as missing.
