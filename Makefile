@@ -8,7 +8,9 @@ TRIM_DIR  := build/trim
 CODES     := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 SOURCES   := $(wildcard spice/*.sp) models/coil.sp benches/conv.sp benches/harness.sp benches/tone_phasor
 
-.PHONY: gain check test trim bench clean
+PDK_ROOT  ?= /opt/pdk
+
+.PHONY: gain check test trim bench layout clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -59,7 +61,23 @@ $(TRIM_DIR)/code_%/done: $(SOURCES) benches/run_bench.tcl
 # make bench BENCH=preamp_block CORNER=slow_cold
 CORNER ?= tt
 bench:
-	tclsh benches/run_bench.tcl $(BENCH) $(CORNER) build/bench/$(BENCH)/$(CORNER)
+	signoff sim signoff/rakora.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# Each layout/BLOCK.tcl runs in build/layout and writes BLOCK.gds there.
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+LAYOUTS    := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
+	$(KLAYOUT_PY) layout/extblock.py $@
 
 clean:
 	rm -rf build
