@@ -2,23 +2,24 @@
 # Makefile    Rakora build, sweeps and checks
 # ----------------------------------------------------------------------------
 
-SHELL     := /bin/bash
-CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TRIM_DIR  := build/trim
-CODES     := 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-SOURCES   := $(wildcard spice/*.sp) models/coil.sp benches/conv.sp benches/harness.sp benches/tone_phasor
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+CONFIGS    := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
+CODES      := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+CORNER     ?= tt
 
-PDK_ROOT  ?= /opt/pdk
-
-.PHONY: gain check test trim bench layout clean
+.PHONY: gain check test trim sweep bench layout clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 
-# whole-circuit conversion gain at tt, stored code
-gain:
-	signoff sim signoff/rakora.toml conv --corner tt
+# Whole-circuit conversion gain at tt and the stored code. signoff sim exits
+# 1 while a row of conv prints nothing (the model rows), so the status here
+# comes from the gain itself: sweep.tcl fails when it is missing.
+gain: layout
+	-signoff sim signoff/rakora.toml conv --corner tt --out build/gain
+	tclsh trim/sweep.tcl build/gain/spec/values.csv tt
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -26,7 +27,7 @@ gain:
 
 # Every configuration runs and the tests run even after a failure, so the
 # log is whole. SIGNOFF FAIL exits 1 and SIGNOFF ERROR exits 2.
-check:
+check: layout
 	@status=0; start=$$(date +%s); \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
@@ -43,24 +44,26 @@ test:
 	@tclsh tests/run.tcl
 
 # ----------------------------------------------------------------------------
-# Stored code
+# Code sweeps
 # ----------------------------------------------------------------------------
 
-# Run as 'make -j8 trim'. Each code is one whole-circuit conv run at tt.
-trim: $(foreach code,$(CODES),$(TRIM_DIR)/code_$(code)/done)
-	tclsh trim/sweep.tcl $(TRIM_DIR) trim/typical_code.sp
+# Stored code: every code of the whole circuit at tt, as 'make trim'. The
+# sweep's own check of all 16 codes decides, as for the gain above.
+trim: layout
+	-signoff sim signoff/rakora.toml conv --corner tt --at code=$(CODES) --out build/trim
+	tclsh trim/sweep.tcl build/trim/spec/values.csv tt trim/typical_code.sp
 
-$(TRIM_DIR)/code_%/done: $(SOURCES) benches/run_bench.tcl
-	tclsh benches/run_bench.tcl conv tt $(TRIM_DIR)/code_$* code=$*
-	touch $@
+# Gain over codes at one corner: make sweep CORNER=slow_cold CODES=6,7,8,9
+sweep: layout
+	-signoff sim signoff/rakora.toml conv --corner $(CORNER) --at code=$(CODES) --out build/sweep/$(CORNER)
+	tclsh trim/sweep.tcl build/sweep/$(CORNER)/spec/values.csv $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Block benches
 # ----------------------------------------------------------------------------
 
 # make bench BENCH=preamp_block CORNER=slow_cold
-CORNER ?= tt
-bench:
+bench: layout
 	signoff sim signoff/rakora.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)
 
 # ----------------------------------------------------------------------------

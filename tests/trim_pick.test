@@ -57,15 +57,42 @@ case pick_rejects_text {
 case pick_rejects_code_0  { raises { trim::best_code [sweep 0] } }
 case pick_rejects_code_15 { raises { trim::best_code [sweep 15] } }
 
-# run logs
-case gain_from_log {
-    near [trim::gain_of_log [file join $root tests cases conv_log_good.txt]] 6.19431 1e-9
+# sweep results from signoff's values.csv
+set cases [file join $root tests cases]
+case values_best_of_gain_row {
+    expr {[trim::best_code [trim::gains_of_values [file join $cases values_sweep.csv] gain tt]] == 9}
 }
-case gain_log_without_figure {
-    raises { trim::gain_of_log [file join $root tests cases conv_log_failed.txt] }
+case values_other_row {
+    expr {[trim::best_code [trim::gains_of_values [file join $cases values_sweep.csv] gain_typical tt]] == 5}
 }
-case gain_log_with_nan {
-    raises { trim::gain_of_log [file join $root tests cases conv_log_nan.txt] }
+case values_corner_only {
+    set gains [trim::gains_of_values [file join $cases values_sweep.csv] gain slow_cold]
+    expr {[lsort -integer [dict keys $gains]] eq {7 8 9 10 11} && [dict get $gains 10] == 8.0}
+}
+case values_stored_code {
+    set gains [trim::gains_of_values [file join $cases values_stored.csv] gain tt]
+    expr {[dict keys $gains] eq {stored} && [near [dict get $gains stored] 6.1078 1e-9]}
+}
+case values_rejects_nan {
+    raises { trim::gains_of_values [file join $cases values_nan.csv] gain tt }
+}
+case values_rejects_garbled_line {
+    raises { trim::gains_of_values [file join $cases values_garbled.csv] gain tt }
+}
+case values_rejects_no_gain {
+    raises { trim::gains_of_values [file join $cases values_no_gain.csv] gain tt }
+}
+case values_rejects_repeat {
+    raises { trim::gains_of_values [file join $cases values_repeat.csv] gain tt }
+}
+case values_rejects_no_header {
+    raises { trim::gains_of_values [file join $cases values_no_header.csv] gain tt }
+}
+case values_rejects_missing_file {
+    raises { trim::gains_of_values [file join $cases values_absent.csv] gain tt }
+}
+case values_rejects_absent_corner {
+    raises { trim::gains_of_values [file join $cases values_sweep.csv] gain fast_hot }
 }
 
 # stored file

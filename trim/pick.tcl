@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# pick.tcl    Stored code choice from a gain sweep
+# pick.tcl    Gain sweep reading and stored code choice
 # ----------------------------------------------------------------------------
 
 namespace eval trim {}
@@ -9,21 +9,58 @@ proc trim::is_finite {value} {
     return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
 }
 
-# gain_of_log
-# A run that prints no gain, or a gain that is not a finite number, is an
-# error here, so a failed code can never read as a low one.
-proc trim::gain_of_log {path} {
+# ----------------------------------------------------------------------------
+# Sweep results
+# ----------------------------------------------------------------------------
+
+# gains_of_values reads the row's figures at one corner from the
+# spec/values.csv that signoff sim writes, as a dict from code to gain. A
+# run at the stored code, with no code in its place, is keyed "stored".
+# A line that does not parse, a repeated code or a figure that is not a
+# finite number is an error, so a failed run can never read as a low gain.
+proc trim::gains_of_values {path row corner} {
     set channel [open $path r]
-    set text [read $channel]
+    set lines [split [string trim [read $channel]] "\n"]
     close $channel
-    if {![regexp -line {^gain_db = (\S+)\s*$} $text -> value]} {
-        error "no gain_db line in $path"
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not start with the values.csv header"
     }
-    if {![trim::is_finite $value]} {
-        error "gain_db in $path is not a number: $value"
+    set gains [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ","]
+        if {[llength $fields] != 5} {
+            error "unparsed line in $path: $line"
+        }
+        lassign $fields name where value
+        if {$name ne $row} {
+            continue
+        }
+        if {[regexp {^(\S+) code=(\d+)$} $where -> place code]} {
+        } elseif {[regexp {^(\S+)$} $where -> place]} {
+            set code stored
+        } else {
+            error "unparsed place '$where' in $path"
+        }
+        if {$place ne $corner} {
+            continue
+        }
+        if {![trim::is_finite $value]} {
+            error "$row at $where in $path is not a number: $value"
+        }
+        if {[dict exists $gains $code]} {
+            error "$row at $where appears twice in $path"
+        }
+        dict set gains $code $value
     }
-    return $value
+    if {[dict size $gains] == 0} {
+        error "no $row figure at $corner in $path"
+    }
+    return $gains
 }
+
+# ----------------------------------------------------------------------------
+# Choice
+# ----------------------------------------------------------------------------
 
 # best_code
 # gains holds code and gain pairs. Every code from 0 to 15 must be there, and

@@ -1,43 +1,46 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# sweep.tcl    Stored code from the whole-circuit gain sweep
+# sweep.tcl    Gain table and stored code from a conv sweep
 # ----------------------------------------------------------------------------
 
-# usage: tclsh trim/sweep.tcl RUNDIR OUTFILE
-# Each code's run is made by benches/run_bench.tcl (make -j8 trim).
+# usage: tclsh trim/sweep.tcl VALUES CORNER [OUTFILE]
+# VALUES is the spec/values.csv of a signoff sim run of conv. With OUTFILE
+# the sweep must hold all 16 codes, and the best is stored there.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root trim pick.tcl]
 
-# ----------------------------------------------------------------------------
-# Pick
-# ----------------------------------------------------------------------------
-
-proc pick {rundir outfile} {
-    set gains [dict create]
-    for {set code 0} {$code < 16} {incr code} {
-        set log [file join $rundir code_$code run.log]
-        if {![file exists $log]} {
-            error "missing run log $log"
-        }
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
-        if {![regexp -line {^code\s+=\s+(\S+)} $text -> used] || round($used) != $code} {
-            error "run $log did not simulate code $code"
-        }
-        dict set gains $code [trim::gain_of_log $log]
-        puts [format "code %2d  gain %7.2f dB" $code [dict get $gains $code]]
+proc report {values corner outfile} {
+    set gains [trim::gains_of_values $values gain $corner]
+    set codes [lsort -dictionary [dict keys $gains]]
+    foreach code $codes {
+        puts [format "%-10s code %-7s gain %7.2f dB" $corner $code [dict get $gains $code]]
     }
-    set best [trim::best_code $gains]
-    set channel [open $outfile w]
-    puts -nonewline $channel [trim::stored_code_text $best "make trim"]
-    close $channel
-    puts "stored code $best in $outfile"
+
+    if {$outfile ne ""} {
+        set best [trim::best_code $gains]
+        set channel [open $outfile w]
+        puts -nonewline $channel [trim::stored_code_text $best "make trim"]
+        close $channel
+        puts "stored code $best in $outfile"
+        return
+    }
+
+    # best of a partial sweep, which is no peak when it sits at an edge
+    set swept [lsearch -all -inline -regexp $codes {^\d+$}]
+    if {[llength $swept] > 1} {
+        set best [lindex $swept 0]
+        foreach code $swept {
+            if {[dict get $gains $code] > [dict get $gains $best]} { set best $code }
+        }
+        set edge [expr {$best == [lindex $swept 0] || $best == [lindex $swept end]}]
+        puts "$corner best swept code $best[expr {$edge ? ", at the edge of the sweep" : ""}]"
+    }
 }
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: sweep.tcl RUNDIR OUTFILE"
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    puts stderr "usage: sweep.tcl VALUES CORNER \[OUTFILE\]"
     exit 2
 }
-pick {*}$argv
+lassign $argv values corner outfile
+report $values $corner $outfile
