@@ -5,19 +5,16 @@
 .subckt if_buffer INP INN OUTP OUTN IBIAS VDD VSS
 
 * tail mirror
-XMR   IBIAS  IBIAS  VDD   VDD  sg13_lv_pmos  w=4u   l=0.5u  ng=1   as=1.1p  ad=1.1p  ps=8.6u  pd=8.6u  $ 50 uA reference
-XMT   TAIL   IBIAS  VDD   VDD  sg13_lv_pmos  w=40u  l=0.5u  ng=10  as=6.4p  ad=6.4p  ps=46u   pd=46u   $ 10x, 0.5 mA tail
-XWT   TAIL   VSS    cparasitic  c=10f                                                           $ tail node wiring
+XMR   IBIAS  IBIAS  VDD   VDD  sg13_lv_pmos  w=8u    l=0.5u   ng=2   as=2.72p  ad=1.52p  ps=17.4u  pd=8.76u  $ two 4 um units, 50 uA reference
+XMT   TAIL   IBIAS  VDD   VDD  sg13_lv_pmos  w=160u  l=0.5u   ng=40  as=32.8p  ad=30.4p  ps=192u   pd=175u   $ 40 units, 1.0 mA, 0.23 V over Vdsat at slow_hot
 
 * input pair
 * The pair crosses to the outputs, so OUTP follows INP with no sign change.
-XMP   OUTN   INP    TAIL  VDD  sg13_lv_pmos  w=96u  l=0.13u ng=24  as=14p   ad=14p   ps=110u  pd=110u  $ wide for gm/Id, 3.7 mS at 0.25 mA
-XMN   OUTP   INN    TAIL  VDD  sg13_lv_pmos  w=96u  l=0.13u ng=24  as=14p   ad=14p   ps=110u  pd=110u  $ matches XMP
+XMP   OUTN   INP    TAIL  VDD  sg13_lv_pmos  w=300u  l=0.13u  ng=60  as=60p    ad=57p    ps=344u   pd=323u   $ near 0.5 pF at the IF node, +2.9 dB at tt
+XMN   OUTP   INN    TAIL  VDD  sg13_lv_pmos  w=300u  l=0.13u  ng=60  as=60p    ad=57p    ps=344u   pd=323u   $ matches XMP
 
 * loads
-XRLP  OUTP   VSS    VSS   rppd  w=2u  l=2.8u  b=0                   $ 400 ohm, 0.10 V output level
-XRLN  OUTN   VSS    VSS   rppd  w=2u  l=2.8u  b=0                   $ matches XRLP
-XWOP  OUTP   VSS    cparasitic  c=20f                              $ route to the pad
-XWON  OUTN   VSS    cparasitic  c=20f                              $ route to the pad
+XRLP  OUTP   VSS    VSS   rppd  w=4u  l=2.8u  b=0                                                              $ 200 ohm, 0.10 V output level
+XRLN  OUTN   VSS    VSS   rppd  w=4u  l=2.8u  b=0                                                              $ matches XRLP
 
 .ends if_buffer

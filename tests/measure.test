@@ -22,3 +22,9 @@ case mu_min_diff_worse     { near [figure $modes min_second] 1.5625 0.001 }
 case mu_diff_second        { near [figure $modes diff_second] 1.5625 0.001 }
 case mu_unstable_below_one { expr {[figure $modes min_unstable] ne "" && [figure $modes min_unstable] < 1} }
 case mu_missing_data       { expr {[figure $modes min_missing] eq ""} }
+
+set levels [run_case compression_point_check]
+case compression_output     { near [figure $levels out_known] 1.5 0.001 }
+case compression_input      { near [figure $levels in_known] 0.85906 0.0005 }
+case compression_not_reached { expr {[figure $levels out_linear] eq ""} }
+case compression_missing    { expr {[figure $levels out_missing] eq ""} }
