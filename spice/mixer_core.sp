@@ -12,14 +12,10 @@
 * pre-amplifier tank and not the switch nodes.
 XCRP  RFP   RFCP  cap_cmim    w=18u  l=18u      $ 0.49 pF, 14 ohm at 24 GHz
 XCRN  RFN   RFCN  cap_cmim    w=18u  l=18u      $ matches XCRP
-XPRP  RFCP  VSS   cparasitic  c=49f             $ bottom plate, 10%
-XPRN  RFCN  VSS   cparasitic  c=49f             $ bottom plate, 10%
 
 * RF node return
 XRRP  RFP   VSS   VSS  rppd  w=0.5u  l=19u  b=0  $ 10 kohm, holds 0 V DC, light beside the switch path
 XRRN  RFN   VSS   VSS  rppd  w=0.5u  l=19u  b=0  $ matches XRRP
-XWRP  RFP   VSS   cparasitic  c=10f             $ wiring to four drains
-XWRN  RFN   VSS   cparasitic  c=10f             $ wiring to four drains
 
 * ----------------------------------------------------------------------------
 * LO coupling and gate bias
@@ -29,19 +25,11 @@ XCIP  GIP   LOIP  cap_cmim    w=18u  l=18u      $ 0.49 pF, about 8x two gates
 XCIN  GIN   LOIN  cap_cmim    w=18u  l=18u      $ matches XCIP
 XCQP  GQP   LOQP  cap_cmim    w=18u  l=18u      $ matches XCIP
 XCQN  GQN   LOQN  cap_cmim    w=18u  l=18u      $ matches XCIP
-XPIP  LOIP  VSS   cparasitic  c=49f             $ bottom plate, 10%
-XPIN  LOIN  VSS   cparasitic  c=49f             $ bottom plate, 10%
-XPQP  LOQP  VSS   cparasitic  c=49f             $ bottom plate, 10%
-XPQN  LOQN  VSS   cparasitic  c=49f             $ bottom plate, 10%
 
 XRIP  GIP   VG    VSS  rppd  w=0.5u  l=19u  b=0  $ 10 kohm, 5 ns against the coupling cap
 XRIN  GIN   VG    VSS  rppd  w=0.5u  l=19u  b=0  $ matches XRIP
 XRQP  GQP   VG    VSS  rppd  w=0.5u  l=19u  b=0  $ matches XRIP
 XRQN  GQN   VG    VSS  rppd  w=0.5u  l=19u  b=0  $ matches XRIP
-XWIP  GIP   VSS   cparasitic  c=5f              $ gate wiring
-XWIN  GIN   VSS   cparasitic  c=5f              $ gate wiring
-XWQP  GQP   VSS   cparasitic  c=5f              $ gate wiring
-XWQN  GQN   VSS   cparasitic  c=5f              $ gate wiring
 
 * VG decoupling
 XCVG  VG    VSS   cap_cmim    w=25u  l=25u      $ 0.94 pF, shunts LO leaking through the bias resistors
@@ -62,9 +50,6 @@ XM2Q  MIDN  GQP   IFMN  VSS  sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=2.9p  ad=2.9
 XM3Q  MIDP  GQN   IFMN  VSS  sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=2.9p  ad=2.9p  ps=7u  pd=7u  $ matches XM1I
 XM4Q  MIDN  GQN   IFMP  VSS  sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=2.9p  ad=2.9p  ps=7u  pd=7u  $ matches XM1I
 
-XWMP  MIDP  VSS   cparasitic  c=5f              $ short link between quads
-XWMN  MIDN  VSS   cparasitic  c=5f              $ short link between quads
-
 * ----------------------------------------------------------------------------
 * IF nodes
 * ----------------------------------------------------------------------------
@@ -73,7 +58,5 @@ XWMN  MIDN  VSS   cparasitic  c=5f              $ short link between quads
 * the LO off.
 XRFP  IFMP  VSS   VSS  rppd  w=0.5u  l=38u  b=0  $ 20 kohm, 20x the IF load
 XRFN  IFMN  VSS   VSS  rppd  w=0.5u  l=38u  b=0  $ matches XRFP
-XWFP  IFMP  VSS   cparasitic  c=15f             $ route to the IF buffer
-XWFN  IFMN  VSS   cparasitic  c=15f             $ route to the IF buffer
 
 .ends mixer_core
