@@ -1,6 +1,6 @@
-lo_buffer block bench, 12 GHz drive into the mixer LO load
+lo_buffer block bench, both buffers driving the drawn mixer core
 * ----------------------------------------------------------------------------
-* lo_buffer_block.sp    LO buffer swing, stress and current
+* lo_buffer_block.sp    LO buffer tuning, swing, stress and current
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -8,60 +8,79 @@ lo_buffer block bench, 12 GHz drive into the mixer LO load
 * ----------------------------------------------------------------------------
 
 Vdd    vdd    0      {vdd}
-Vsense vdd    vddb   0                                   $ block supply current
-Bbias  vdd    ibias  i=150u*(273.15+temper)/300.15       $ PTAT stand-in for the bias block
+Vsense vdd    vddb   0                                   $ I buffer supply current
+Bbi    vdd    ibi    i=150u*(273.15+temper)/300.15       $ PTAT stand-in for the bias block
+Bbq    vdd    ibq    i=150u*(273.15+temper)/300.15       $ as Bbi
 
 * ----------------------------------------------------------------------------
 * LO source
 * ----------------------------------------------------------------------------
 
-* Two 50 ohm halves in antiphase, 0 dBm available per differential phase.
-Vsp    srcp   0      dc 0  ac 0.5      sin(0  0.447 12g)
-Vsn    srcn   0      dc 0  ac 0.5 180  sin(0 -0.447 12g)
-Rsp    srcp   inp    50
-Rsn    srcn   inn    50
+* Four 50 ohm halves, 0 dBm available per differential phase. Only the I
+* phase carries the small-signal drive. Sweep flo in whole GHz with
+* signoff sim --at, so the 1 ns window holds whole periods.
+.param flo = 12g
+Vsrcp   srcp   0      dc 0  ac 0.5      sin(0 0.447 {flo} 0 0 0)
+Vsrcn   srcn   0      dc 0  ac 0.5 180  sin(0 0.447 {flo} 0 0 180)
+Vsrcqp  srcqp  0      dc 0              sin(0 0.447 {flo} 0 0 90)
+Vsrcqn  srcqn  0      dc 0              sin(0 0.447 {flo} 0 0 270)
+Rsrcp   srcp   inp    50
+Rsrcn   srcn   inn    50
+Rsrcqp  srcqp  inqp   50
+Rsrcqn  srcqn  inqn   50
 
 * ----------------------------------------------------------------------------
-* Device under test
+* Devices under test
 * ----------------------------------------------------------------------------
 
-X1     inp    inn    outp   outn   ibias  vddb   0   lo_buffer
+X1     inp    inn    outp   outn   ibi    vddb   0   lo_buffer
+X2     inqp   inqn   outqp  outqn  ibq    vdd    0   lo_buffer
 
 * ----------------------------------------------------------------------------
-* Mixer LO input, one a side
+* Mixer core
 * ----------------------------------------------------------------------------
 
-* The coupling cap bottom plate faces the buffer, so its parasitic joins the tank.
-Vmix     mixbias  0        0.45
-XCP      switchp  outp     cap_cmim     w=18u  l=18u            $ 0.49 pF
-XCN      switchn  outn     cap_cmim     w=18u  l=18u
-XPP      outp     0        cparasitic   c=48.6f                 $ 10% under the bottom plate
-XPN      outn     0        cparasitic   c=48.6f
-XWP      outp     0        cparasitic   c=10f                   $ wiring
-XWN      outn     0        cparasitic   c=10f
-XRP      mixbias  switchp  0  rppd      w=1u   l=38.2u  b=0     $ 10 kohm gate bias
-XRN      mixbias  switchn  0  rppd      w=1u   l=38.2u  b=0
-XS1      0  switchp  0  0  sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=2.4p  ad=2.4p  ps=20u  pd=20u
-XS2      0  switchp  0  0  sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=2.4p  ad=2.4p  ps=20u  pd=20u
-XS3      0  switchn  0  0  sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=2.4p  ad=2.4p  ps=20u  pd=20u
-XS4      0  switchn  0  0  sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=2.4p  ad=2.4p  ps=20u  pd=20u
+* The core is the real cell, so signoff supplies its extraction. Its
+* neighbours are stand-ins, because they bear on the LO load only through
+* the switch state.
+XMIX   rfcp   rfcn   outp   outn   outqp  outqn  vg  ifmp  ifmn  0   mixer_core
+
+* collectors, the de-Q'd tank at 60 ohm
+Rcp    rfcp   0      60
+Rcn    rfcn   0      60
+
+* IF buffer gates
+Cifp   ifmp   0      0.4p
+Cifn   ifmn   0      0.4p
+
+* gate bias DAC
+* A PTAT 30 uA runs down a string into a diode-connected copy of one switch,
+* so VG follows the switch threshold as the product's DAC does.
+.param code = 8
+Bdac   0      vg     i=30u*(273.15+temper)/300.15
+XRS    vg     rep    0  rppd          w=1u   l={max(code, 0.05)*2u}  b=0                       $ 15 mV a step at tt
+XMR    rep    rep    0  0  sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=3.04p  ad=3.64p  ps=19u  pd=23.6u
 
 * ----------------------------------------------------------------------------
 * Analyses
 * ----------------------------------------------------------------------------
 
-.save v(inp) v(inn) i(vsp) v(outp) v(outn) v(switchp) v(switchn) v(x1.gatep) v(x1.gaten) v(x1.tail) v(x1.gbias) i(vsense) i(vdd)
-.tran 0.5p 4n
+.save v(inp) v(inn) i(vsrcp) v(outp) v(outn) v(vg) v(xmix.gip) v(xmix.gin)
+.save v(x1.gatep) v(x1.gaten) v(x1.tail) v(x1.gbias) i(vsense) i(vdd)
+
+.csparam flo_hz = {flo}
 
 .control
 op
 let tail_dc  = v(x1.tail)
 let gbias_dc = v(x1.gbias)
+let vg_dc    = v(vg)
 echo "tail_dc_v = $&tail_dc"
 echo "gbias_dc_v = $&gbias_dc"
+echo "vg_v = $&vg_dc"
 
-* tank tuning
-ac lin 401 6g 18g
+* tank tuning, switches static at VG
+ac lin 481 6g 18g
 let gain = vdb(outp, outn)
 meas ac gain_peak max gain
 let edge = gain_peak - 3
@@ -73,49 +92,53 @@ echo "tank_center_ghz = $&f_center"
 echo "tank_band_ghz = $&band"
 
 * input match
-let zin = (v(inp) - v(inn))/(-i(vsp))
+let zin = (v(inp) - v(inn))/(-i(vsrcp))
 let return_loss = db((zin - 100)/(zin + 100))
 meas ac s11_db find return_loss at=12e9
 
-* large signal
-tran 0.5p 4n
-meas tran outp_max     max  v(outp)          from=3n to=4n
-meas tran outp_min     min  v(outp)          from=3n to=4n
-meas tran outn_max     max  v(outn)          from=3n to=4n
-meas tran outn_min     min  v(outn)          from=3n to=4n
-meas tran switchp_max  max  v(switchp)       from=3n to=4n
-meas tran switchp_min  min  v(switchp)       from=3n to=4n
-meas tran switchn_max  max  v(switchn)       from=3n to=4n
-meas tran switchn_min  min  v(switchn)       from=3n to=4n
-meas tran gate_max     max  v(x1.gatep)      from=3n to=4n
-meas tran gate_min     min  v(x1.gatep)      from=3n to=4n
-meas tran tail_min     min  v(x1.tail)       from=3n to=4n
-let vds1 = v(outn) - v(x1.tail)
-let vds2 = v(outp) - v(x1.tail)
-let vdg1 = v(outn) - v(x1.gatep)
-let vdg2 = v(outp) - v(x1.gaten)
-meas tran vds1_max     max  vds1             from=3n to=4n
-meas tran vds2_max     max  vds2             from=3n to=4n
-meas tran vdg1_max     max  vdg1             from=3n to=4n
-meas tran vdg2_max     max  vdg2             from=3n to=4n
-meas tran block_avg    avg  i(vsense)        from=3n to=4n
-meas tran total_avg    avg  i(vdd)           from=3n to=4n
+* large signal, a 1 ns window after 3 ns
+tran 0.5p 4n 0 0.5p
+linearize v(outp) v(outn) v(xmix.gip) v(xmix.gin) v(x1.gatep) v(x1.gaten) v(x1.tail) i(vsense) i(vdd)
+let last   = length(time) - 2
+let first  = last + 1 - 2000
+let tone_t = time[first, last]
+let tone_f = flo_hz
 
-let drain_p = (outp_max - outp_min)/2
-let drain_n = (outn_max - outn_min)/2
-let switch_p = (switchp_max - switchp_min)/2
-let switch_n = (switchn_max - switchn_min)/2
-let gate_amp = (gate_max - gate_min)/2
-let vds_max = max(vds1_max, vds2_max)
-let vdg_max = max(vdg1_max, vdg2_max)
-let block_ma = block_avg*1e3
-let total_ma = -total_avg*1e3
-echo "drain_p_v = $&drain_p"
-echo "drain_n_v = $&drain_n"
-echo "switch_p_v = $&switch_p"
-echo "switch_n_v = $&switch_n"
-echo "gate_v = $&gate_amp"
-echo "drain_peak_v = $&outp_max"
+* fundamentals
+let tone_sig = v(outp)[first, last] - v(outn)[first, last]
+benches/tone_phasor
+let drain_v   = tone_amp/2
+let tone_sig = v(x1.gatep)[first, last] - v(x1.gaten)[first, last]
+benches/tone_phasor
+let gate_v    = tone_amp/2
+let tone_sig = v(xmix.gip)[first, last] - v(xmix.gin)[first, last]
+benches/tone_phasor
+let switch_v  = tone_amp/2
+
+* stress and headroom
+* XM1 drains OUTN and XM2 drains OUTP, so each drain pairs with the
+* opposite gate.
+let vdsp = v(outp)[first, last] - v(x1.tail)[first, last]
+let vdsn = v(outn)[first, last] - v(x1.tail)[first, last]
+let vdgp = v(outp)[first, last] - v(x1.gaten)[first, last]
+let vdgn = v(outn)[first, last] - v(x1.gatep)[first, last]
+let vds_max = vecmax(vdsp)
+if vecmax(vdsn) > vds_max
+  let vds_max = vecmax(vdsn)
+end
+let vdg_max = vecmax(vdgp)
+if vecmax(vdgn) > vdg_max
+  let vdg_max = vecmax(vdgn)
+end
+let drain_peak = vecmax(v(outp)[first, last])
+let tail_min   = vecmin(v(x1.tail)[first, last])
+let block_ma   = 1e3*mean(i(vsense)[first, last])
+let total_ma   = -1e3*mean(i(vdd)[first, last])
+
+echo "drain_v = $&drain_v"
+echo "gate_v = $&gate_v"
+echo "switch_v = $&switch_v"
+echo "drain_peak_v = $&drain_peak"
 echo "pair_vds_max_v = $&vds_max"
 echo "pair_vdg_max_v = $&vdg_max"
 echo "tail_vds_min_v = $&tail_min"

@@ -1,4 +1,4 @@
-Pre-amplifier block testbench
+Pre-amplifier block testbench, drawn mixer core as the load
 * ----------------------------------------------------------------------------
 * preamp_block.sp    Pre-amplifier bias, match, gain and stability
 * ----------------------------------------------------------------------------
@@ -9,68 +9,97 @@ Pre-amplifier block testbench
 
 Vdd   vdd   0     {vdd}
 Bref  vdd   ipre  I=0.44m*(temper+273.15)/300.15    $ PTAT stand-in for the bias block
+Bmu   vdd   imu   I=0.44m*(temper+273.15)/300.15    $ as Bref, for the two-port copy
+Bloi  vdd   iloi  I=150u*(temper+273.15)/300.15     $ as Bref, LO buffer tails
+Bloq  vdd   iloq  I=150u*(temper+273.15)/300.15     $ as Bloi
 
 * ----------------------------------------------------------------------------
-* Block
+* Pre-amplifier into the mixer core
 * ----------------------------------------------------------------------------
 
-X1  rfp  rfn  rfcp  rfcn  ipre  vdd  0  preamp
+X1    rfp   rfn   rfcp  rfcn  ipre  vdd  0  preamp
+
+* RF, one tone on the 200 MHz grid of a 5 ns window, from 100 ohm
+.param arf = 5m
+Vrp   rfsp  0     dc 0  ac 0.5      sin(0 {arf} 24.2e9 0 0 0)
+Vrn   rfsn  0     dc 0  ac 0.5 180  sin(0 {arf} 24.2e9 0 0 180)
+Rsp   rfsp  rfp   50
+Rsn   rfsn  rfn   50
+
+* differential test current into the collectors
+* The ac part runs alone in the tank run. The two tones run beside the RF
+* tone with the LO on, and neither they nor the RF tone has its image about
+* 2LO (48 GHz less the tone) in the set.
+Iz    rfcn  rfcp  dc 0  ac 0
+Iz1   rfcn  rfcp  sin(0 0.1m 22.6e9 0 0 0)
+Iz2   rfcn  rfcp  sin(0 0.1m 25.8e9 0 0 0)
+
+* The core is the real cell, so signoff supplies its extraction. The LO
+* buffers are the real blocks. The bias, the gate bias DAC and the IF buffer
+* are stand-ins.
+XMIX  mcp   mcn   lobip lobin lobqp lobqn vg ifmp ifmn 0  mixer_core
+Vmp   rfcp  mcp   0                                  $ core input current
+Vmn   rfcn  mcn   0
+XLOI  loip  loin  lobip lobin iloi  vdd  0  lo_buffer
+XLOQ  loqp  loqn  lobqp lobqn iloq  vdd  0  lo_buffer
+
+* LO, 0 dBm per differential phase from 100 ohm
+Vlip  slip  0     sin(0 0.447 12e9 0 0 0)
+Vlin  slin  0     sin(0 0.447 12e9 0 0 180)
+Vlqp  slqp  0     sin(0 0.447 12e9 0 0 90)
+Vlqn  slqn  0     sin(0 0.447 12e9 0 0 270)
+Rlip  slip  loip  50
+Rlin  slin  loin  50
+Rlqp  slqp  loqp  50
+Rlqn  slqn  loqn  50
+
+* gate bias DAC, PTAT current into a diode-connected copy of one switch
+.param code = 8
+Bdac  0     vg    i=30u*(temper+273.15)/300.15
+XRS   vg    rep   0  rppd          w=1u   l={max(code, 0.05)*2u}  b=0                      $ 15 mV a step at tt
+XMR   rep   rep   0  0  sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=3.04p  ad=3.64p  ps=19u  pd=23.6u
+
+* IF buffer gates
+Cifp  ifmp  0     0.4p
+Cifn  ifmn  0     0.4p
 
 * ----------------------------------------------------------------------------
-* Ports
+* Pre-amplifier alone, four 50 ohm ports
 * ----------------------------------------------------------------------------
 
-Vp1  rfp  0  dc 0  ac 0.5       portnum 1  z0 50
-Vp2  rfn  0  dc 0  ac 0.5  180  portnum 2  z0 50
-Vp3  op3  0  dc 0  ac 0         portnum 3  z0 50
-Vp4  op4  0  dc 0  ac 0         portnum 4  z0 50
+X2    prp   prn   pcp   pcn   imu   vdd  0  preamp
 
-* The output ports sit behind DC blocks and are cut off for the gain run by
-* raising their series resistors.
-Cb3  rfcp  ob3  100p
-Rs3  ob3   op3  1m
-Cb4  rfcn  ob4  100p
-Rs4  ob4   op4  1m
+Vp1   prp   0     dc 0  ac 0  portnum 1  z0 50
+Vp2   prn   0     dc 0  ac 0  portnum 2  z0 50
+Cb3   pcp   pb3   100p
+Vp3   pb3   0     dc 0  ac 0  portnum 3  z0 50
+Cb4   pcn   pb4   100p
+Vp4   pb4   0     dc 0  ac 0  portnum 4  z0 50
 
 * ----------------------------------------------------------------------------
-* Mixer load
+* Analyses
 * ----------------------------------------------------------------------------
-
-Cmp  rfcp  mp  0.5p
-Rmp  mp    0   1.5k
-Cwp  rfcp  0   40f
-Cmn  rfcn  mn  0.5p
-Rmn  mn    0   1.5k
-Cwn  rfcn  0   40f
 
 .control
 set wr_singlescale
 
-* operating point, with the IPRE stand-in counted in the supply current
+* operating point
 op
 let ic_p      = 1e3 * @q.x1.xq1.qnpn13g2[ic]
 let ic_n      = 1e3 * @q.x1.xq2.qnpn13g2[ic]
 let ic_ref    = 1e3 * @q.x1.xq0.qnpn13g2[ic]
-let i_vdd     = -1e3 * i(vdd)
 let v_ipre    = v(ipre)
 let vce_dc    = v(rfcp) - v(x1.ep)
 let ratio     = ic_p / ic_ref
 echo "ic_p_ma = $&ic_p"
 echo "ic_n_ma = $&ic_n"
 echo "ic_ref_ma = $&ic_ref"
-echo "i_vdd_ma = $&i_vdd"
 echo "v_ipre = $&v_ipre"
 echo "vce_dc = $&vce_dc"
 echo "mirror_ratio = $&ratio"
 
-* stability with the mixer load removed
-alter rmp = 1e12
-alter rmn = 1e12
-alter cwp = 1e-21
-alter cwn = 1e-21
+* mu of both modes from the unloaded copy
 sp dec 40 1g 100g
-
-* mu of both modes, ports 1 and 2 in, 3 and 4 out
 benches/preamp_mu
 let mu_dd_min = mu_diff_min
 let mu_cc_min = mu_cm_min
@@ -78,43 +107,89 @@ let rev_dd = db(dd12)
 meas sp sdd12_db find rev_dd at=24.1e9
 echo "mu_dd_min = $&mu_dd_min"
 echo "mu_cc_min = $&mu_cc_min"
-wrdata preamp_mu.txt mu_dd mu_cc
 
-* match and gain with the mixer load
-alter rmp = 1.5k
-alter rmn = 1.5k
-alter cwp = 40f
-alter cwn = 40f
-alter rs3 = 1e12
-alter rs4 = 1e12
+* match, gain and core load with the LO off, switches static at VG
+save v(rfp) v(rfn) v(rfsp) v(rfsn) v(rfcp) v(rfcn) i(vmp) i(vmn)
 ac lin 41 22g 26g
 let vin       = v(rfp) - v(rfn)
-let s11_db    = db(2 * vin - 1)
+let iin       = (v(rfsp) - v(rfp) - v(rfsn) + v(rfn))/100
+let zin       = vin/iin
+let s11_db    = db((zin - 100)/(zin + 100))
 let av_db     = db((v(rfcp) - v(rfcn)) / vin)
 let s11_worst = vecmax(s11_db)
 let av_min    = vecmin(av_db)
 let av_max    = vecmax(av_db)
-echo "s11_worst_db = $&s11_worst"
-echo "gain_band_min_db = $&av_min"
-echo "gain_band_max_db = $&av_max"
-wrdata preamp_ac.txt s11_db av_db
+echo "s11_lo_off_db = $&s11_worst"
+echo "gain_lo_off_min_db = $&av_min"
+echo "gain_lo_off_max_db = $&av_max"
+let y_off     = (i(vmp) - i(vmn))/(v(rfcp) - v(rfcn))
+let r_off     = 1/real(y_off)
+let c_off     = 1e15*imag(y_off)/(2*pi*frequency)
+meas ac core_off_ohm find r_off at=24.1e9
+meas ac core_off_ff  find c_off at=24.1e9
 
-* spot figures at 24.1 GHz
-ac lin 1 24.1g 24.1g
-let vin      = v(rfp) - v(rfn)
-let av       = mag((v(rfcp) - v(rfcn)) / vin)
-let gain     = db(av)
-let s11_spot = db(2 * vin - 1)
+* collector tank, differential impedance with the RF port terminated
+alter @vrp[acmag] = 0
+alter @vrn[acmag] = 0
+alter @iz[acmag]  = 1
+ac lin 321 10g 42g
+let zc = v(rfcp) - v(rfcn)
+meas ac tank_center when vp(zc)=0 fall=1
+let tank_ghz = tank_center/1e9
+meas ac zc_24g find vm(zc) at=24.1e9
+echo "tank_center_lo_off_ghz = $&tank_ghz"
+echo "tank_z_24g_ohm = $&zc_24g"
+
+* match, gain and core load with the LO on, 5 ns window after 2 ns
+save v(rfp) v(rfn) v(rfsp) v(rfsn) v(rfcp) v(rfcn) i(vmp) i(vmn)
+tran 1p 7n 0 1p
+linearize v(rfp) v(rfn) v(rfsp) v(rfsn) v(rfcp) v(rfcn) i(vmp) i(vmn)
+let last    = length(time) - 2
+let first   = last + 1 - 5000
+let tone_t  = time[first, last]
+let tone_f  = 24.2e9
+let port_v  = v(rfp)[first, last] - v(rfn)[first, last]
+let port_i  = (v(rfsp)[first, last] - v(rfp)[first, last] - v(rfsn)[first, last] + v(rfn)[first, last])/100
+let port_z0 = 100
+benches/port_gamma
+let s11_lo_on = gamma_db
+let tone_sig = port_v
+benches/tone_phasor
+let vin_amp = tone_amp
+let tone_sig = v(rfcp)[first, last] - v(rfcn)[first, last]
+benches/tone_phasor
+let av      = tone_amp/vin_amp
+let gain    = db(av)
+let vc      = tone_re + j(tone_im)
+let tone_sig = (i(vmp)[first, last] - i(vmn)[first, last])/2
+benches/tone_phasor
+let y_core  = 2*(tone_re + j(tone_im))/vc
+let core_r  = 1/real(y_core)
+let core_c  = 1e15*imag(y_core)/(2*pi*tone_f)
+echo "s11_24g_db = $&s11_lo_on"
+echo "gain_db = $&gain"
+echo "core_load_ohm = $&core_r"
+echo "core_load_ff = $&core_c"
+
+* collector tank with the LO on, where the impedance phase crosses zero
+* Each test tone is a sine, so the impedance takes the phase of j times the
+* voltage phasor. The phase is taken as linear between the two tones.
+let tone_sig = v(rfcp)[first, last] - v(rfcn)[first, last]
+let tone_f   = 22.6e9
+benches/tone_phasor
+let ph_low   = ph(j(tone_re + j(tone_im)))
+let tone_f   = 25.8e9
+benches/tone_phasor
+let ph_high  = ph(j(tone_re + j(tone_im)))
+let tank_on  = 22.6 + 3.2*ph_low/(ph_low - ph_high)
+echo "tank_center_lo_on_ghz = $&tank_on"
 
 * Swing is taken from the linear gain at -15 dBm into 100 ohm (79.5 mV peak
 * differential at the pins), so it overstates the compressed swing.
 let swing    = 0.5 * av * 0.0795
 let vce_peak = op1.vce_dc + swing
-echo "gain_db = $&gain"
-echo "s11_24g_db = $&s11_spot"
 echo "swing_side_v = $&swing"
 echo "vce_peak_v = $&vce_peak"
-
 .endc
 
 .end

@@ -35,10 +35,10 @@ XM1   OUTN   GATEP  TAIL   VSS  sg13_lv_nmos  w=24u  l=0.13u  ng=12  as=3.5p  ad
 XM2   OUTP   GATEN  TAIL   VSS  sg13_lv_nmos  w=24u  l=0.13u  ng=12  as=3.5p  ad=3.5p  ps=30u  pd=30u   $ as XM1
 
 * loads
-XL1   VDD    OUTP   coil12             l=1.5n                $ 12 GHz with about 120 fF a side
-XL2   VDD    OUTN   coil12             l=1.5n                $ as XL1
-XR4   VDD    OUTP   VSS  rppd          w=2u    l=7.04u b=0   $ 950 ohm, with the coil loss gives Rp near 480 ohm
-XR5   VDD    OUTN   VSS  rppd          w=2u    l=7.04u b=0   $ as XR4
+XL1   VDD    OUTP   coil12             l=2.07n               $ 12 GHz with about 85 fF a side
+XL2   VDD    OUTN   coil12             l=2.07n               $ as XL1
+XR4   VDD    OUTP   VSS  rppd          w=2u    l=6.6u  b=0   $ 890 ohm, with the coil and gate loss gives Rp near 475 ohm
+XR5   VDD    OUTN   VSS  rppd          w=2u    l=6.6u  b=0   $ as XR4
 XC6   OUTP   VSS    cparasitic         c=10f                 $ drain wiring to the mixer core
 XC7   OUTN   VSS    cparasitic         c=10f                 $ as XC6
 

@@ -76,10 +76,13 @@ XPNN  RFCP  VSS   cparasitic  c=1f                         $ bottom plate, 10%
 * Collector loads
 * ----------------------------------------------------------------------------
 
-XLCP  VDD   RFCP  coil24  l=0.4n                           $ tunes out the collector and mixer capacitance
-XLCN  VDD   RFCN  coil24  l=0.4n                           $ same as XLCP
-XRDP  VDD   RFCP  VSS   rppd  w=8u  l=1.8u  b=0            $ 67 ohm de-Q, sets 14 dB
-XRDN  VDD   RFCN  VSS   rppd  w=8u  l=1.8u  b=0            $ same as XRDP
+* The coils are centred with the LO running. The running mixer core shows
+* about 15 fF a side more than with its switches static, which moves the
+* tank down by about 1.8 GHz.
+XLCP  VDD   RFCP  coil24  l=0.42n                          $ 24 GHz with the LO running, about 105 fF a side
+XLCN  VDD   RFCN  coil24  l=0.42n                          $ same as XLCP
+XRDP  VDD   RFCP  VSS   rppd  w=8u  l=2.5u  b=0            $ 90 ohm de-Q, sets 14 dB with the LO on
+XRDN  VDD   RFCN  VSS   rppd  w=8u  l=2.5u  b=0            $ same as XRDP
 XPCP  RFCP  VSS   cparasitic  c=15f                        $ collector wiring
 XPCN  RFCN  VSS   cparasitic  c=15f                        $ collector wiring
 
