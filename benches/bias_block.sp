@@ -10,18 +10,20 @@ BUT    UT    0  V = 1.380649e-23*(temper+273.15)/1.602176634e-19
 * Output loads
 * ----------------------------------------------------------------------------
 
-.subckt bias_loads IPRE ILOI ILOQ IIF VDD
+.subckt bias_loads IPRE ILOI ILOQ IIF IDAC VDD
 XQ1   IPRE  IPRE  QE   0    npn13G2       Nx=1                                                 $ preamp reference diode
 XRE   QE    0     0         rppd          w=4u   l=1.3u  b=0                                     $ 100 ohm ballast
 XNI   ILOI  ILOI  0    0    sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.2p ad=1.2p ps=8.6u  pd=8.6u  $ LO buffer diode
 XNQ   ILOQ  ILOQ  0    0    sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.2p ad=1.2p ps=8.6u  pd=8.6u  $ LO buffer diode
 XPF   IIF   IIF   VDD  VDD  sg13_lv_pmos  w=8u   l=0.5u  ng=1  as=2.4p ad=2.4p ps=16.6u pd=16.6u $ IF buffer diode
+XDAC  0 0 0 0  IDAC  VG  VDD  0  bias_dac                                                        $ gate bias string, code 0
 .ends bias_loads
 
-.subckt lo_loads ILOI ILOQ IIF VDD
+.subckt lo_loads ILOI ILOQ IIF IDAC VDD
 XNI   ILOI  ILOI  0    0    sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.2p ad=1.2p ps=8.6u  pd=8.6u
 XNQ   ILOQ  ILOQ  0    0    sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.2p ad=1.2p ps=8.6u  pd=8.6u
 XPF   IIF   IIF   VDD  VDD  sg13_lv_pmos  w=8u   l=0.5u  ng=1  as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XDAC  0 0 0 0  IDAC  VG  VDD  0  bias_dac
 .ends lo_loads
 
 * ----------------------------------------------------------------------------
@@ -30,12 +32,13 @@ XPF   IIF   IIF   VDD  VDD  sg13_lv_pmos  w=8u   l=0.5u  ng=1  as=2.4p ad=2.4p p
 
 VON    SON   0  {vdd}
 VONL   LON   0  {vdd}
-XON    PON IION IQON IFON SON 0  bias
+XON    PON IION IQON IFON IDON SON 0  bias
 VPON   PON   PONL  0
 VLION  IION  LION  0
 VLQON  IQON  LQON  0
 VIFON  IFONL IFON  0
-XLON   PONL LION LQON IFONL LON  bias_loads
+VDON   IDON  DONL  0
+XLON   PONL LION LQON IFONL DONL LON  bias_loads
 
 .nodeset v(xon.NG)=0.35 v(xon.PG)=0.7
 
@@ -47,36 +50,36 @@ XLON   PONL LION LQON IFONL LON  bias_loads
 * the off state near zero current.
 
 VZE    SZE   0  {vdd}
-XZERO  PZE IIZE IQZE IFZE SZE 0  bias
-XLZE   PZE IIZE IQZE IFZE SZE  bias_loads
+XZERO  PZE IIZE IQZE IFZE IDZE SZE 0  bias
+XLZE   PZE IIZE IQZE IFZE IDZE SZE  bias_loads
 
 * ----------------------------------------------------------------------------
 * Supply ramp
 * ----------------------------------------------------------------------------
 
 VRA    SRA   0  PWL(0 0 10u {vdd})
-XRAMP  PRA IIRA IQRA IFRA SRA 0  bias
+XRAMP  PRA IIRA IQRA IFRA IDRA SRA 0  bias
 VPRA   PRA   PRAL  0
 VLIRA  IIRA  LIRA  0
 VLQRA  IQRA  LQRA  0
 VIFRA  IFRAL IFRA  0
-XLRA   PRAL LIRA LQRA IFRAL SRA  bias_loads
+XLRA   PRAL LIRA LQRA IFRAL IDRA SRA  bias_loads
 
 * ----------------------------------------------------------------------------
 * Output compliance
 * ----------------------------------------------------------------------------
 
 VHE    SHE   0  {vdd}
-XHEAD  PHE IIHE IQHE IFHE SHE 0  bias
+XHEAD  PHE IIHE IQHE IFHE IDHE SHE 0  bias
 VPHE   PHE   0  {vdd-0.16}
-XLHE   IIHE IQHE IFHE SHE  lo_loads
+XLHE   IIHE IQHE IFHE IDHE SHE  lo_loads
 
 * The reference is IPRE with 0.6 V on the node, where the output Vsd is close
 * to that of the diode XMP1.
 VRF    SRF   0  {vdd}
-XREF   PRF IIRF IQRF IFRF SRF 0  bias
+XREF   PRF IIRF IQRF IFRF IDRF SRF 0  bias
 VPRF   PRF   0  0.6
-XLRF   IIRF IQRF IFRF SRF  lo_loads
+XLRF   IIRF IQRF IFRF IDRF SRF  lo_loads
 
 .nodeset v(xhead.NG)=0.35 v(xhead.PG)=0.7 v(xref.NG)=0.35 v(xref.PG)=0.7
 
@@ -103,8 +106,9 @@ let ipre    = i(vpon)
 let iloi    = i(vlion)
 let iloq    = i(vlqon)
 let iif     = i(vifon)
+let idac    = i(vdon)
 let istart  = @n.xon.xms1.nsg13_lv_pmos[ids]
-let icore   = -i(von)-ipre-iloi-iloq
+let icore   = -i(von)-ipre-iloi-iloq-idac
 let vdsat   = @n.xon.xmp5.nsg13_lv_pmos[vdss]
 let ihead   = i(vphe)
 let iref06  = i(vprf)
@@ -127,6 +131,7 @@ let ipre    = op1.ipre
 let iloi    = op1.iloi
 let iloq    = op1.iloq
 let iif     = op1.iif
+let idac    = op1.idac
 let istart  = op1.istart
 let icore   = op1.icore
 let vdsat   = op1.vdsat
@@ -149,10 +154,12 @@ let ipre_ua          = 1e6*ipre
 let iloi_ua          = 1e6*iloi
 let iloq_ua          = 1e6*iloq
 let iif_ua           = 1e6*iif
+let idac_ua          = 1e6*idac
 let ipre_ptat_pct    = 100*(ipre/(440e-6*iscale)-1)
 let iloi_ptat_pct    = 100*(iloi/(150e-6*iscale)-1)
 let iloq_ptat_pct    = 100*(iloq/(150e-6*iscale)-1)
 let iif_ptat_pct     = 100*(iif/(50e-6*iscale)-1)
+let idac_ptat_pct    = 100*(idac/(30e-6*iscale)-1)
 let ipre_ramp_ua     = 1e6*ipreramp
 let ipre_node_v      = vnode
 let ipre_vdsat_mv    = 1e3*abs(vdsat)
@@ -174,10 +181,12 @@ echo "ipre_ua = $&ipre_ua"
 echo "iloi_ua = $&iloi_ua"
 echo "iloq_ua = $&iloq_ua"
 echo "iif_ua = $&iif_ua"
+echo "idac_ua = $&idac_ua"
 echo "ipre_ptat_pct = $&ipre_ptat_pct"
 echo "iloi_ptat_pct = $&iloi_ptat_pct"
 echo "iloq_ptat_pct = $&iloq_ptat_pct"
 echo "iif_ptat_pct = $&iif_ptat_pct"
+echo "idac_ptat_pct = $&idac_ptat_pct"
 echo "ipre_ramp_ua = $&ipre_ramp_ua"
 echo "ipre_node_v = $&ipre_node_v"
 echo "ipre_vdsat_mv = $&ipre_vdsat_mv"

@@ -38,14 +38,14 @@ XIFL  ifp ifn  if_load
 * Analysis
 * ----------------------------------------------------------------------------
 
-.save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xmix.gip)
+.save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xmix.gip) v(xdut.vg)
 .save v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail)
 
 .meas tran code param='code'
 
 .control
 tran 0.5p 15n 0 0.5p
-linearize v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xmix.gip) v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail)
+linearize v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xmix.gip) v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail) v(xdut.vg)
 
 * 10 ns window, whole periods of every tone
 let last  = length(time) - 2
@@ -73,6 +73,9 @@ let if300 = tone_amp
 let gain_db        = db(if100/rf100)
 let gain300_rel_db = db(if300/rf300) - gain_db
 
+* gate bias
+let vg_v = mean(v(xdut.vg)[first, last])
+
 * LO drive
 let tone_sig = v(xdut.xmix.gip)[first, last]
 let tone_f = 12e9
@@ -80,8 +83,9 @@ benches/tone_phasor
 let lo_gate_v = tone_amp
 let vdsp = v(xdut.lobip)[first, last] - v(xdut.xloi.tail)[first, last]
 let vdsn = v(xdut.lobin)[first, last] - v(xdut.xloi.tail)[first, last]
-let vdgp = v(xdut.lobip)[first, last] - v(xdut.xloi.gatep)[first, last]
-let vdgn = v(xdut.lobin)[first, last] - v(xdut.xloi.gaten)[first, last]
+* OUTP is the drain of the device whose gate is GATEN
+let vdgp = v(xdut.lobip)[first, last] - v(xdut.xloi.gaten)[first, last]
+let vdgn = v(xdut.lobin)[first, last] - v(xdut.xloi.gatep)[first, last]
 let lo_vds_peak_v = vecmax(vdsp)
 if vecmax(vdsn) > lo_vds_peak_v
   let lo_vds_peak_v = vecmax(vdsn)
@@ -96,6 +100,7 @@ echo "gain300_rel_db = $&gain300_rel_db"
 echo "lo_gate_v = $&lo_gate_v"
 echo "lo_vds_peak_v = $&lo_vds_peak_v"
 echo "lo_vdg_peak_v = $&lo_vdg_peak_v"
+echo "vg_v = $&vg_v"
 .endc
 
 .end

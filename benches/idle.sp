@@ -29,12 +29,12 @@ XIFL  ifp ifn  if_load
 * Analysis
 * ----------------------------------------------------------------------------
 
-.save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn) v(xdut.xmix.gip) v(vdd) i(vdd)
+.save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn) v(xdut.xmix.gip) v(vdd) i(vdd) v(xdut.vg)
 .save v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail)
 
 .control
 tran 1p 12n 0 1p
-linearize v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn) v(xdut.xmix.gip) v(vdd) i(vdd) v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail)
+linearize v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn) v(xdut.xmix.gip) v(vdd) i(vdd) v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail) v(xdut.vg)
 
 * last 5 ns, whole periods of the LO and 2LO
 let last  = length(time) - 2
@@ -42,7 +42,8 @@ let first = last + 1 - 5000
 let tone_t = time[first, last]
 
 * output offset
-let offset_mv = 1e3*abs(mean(v(ifp)[first, last] - v(ifn)[first, last]))
+let offset_signed_mv = 1e3*mean(v(ifp)[first, last] - v(ifn)[first, last])
+let offset_mv        = abs(offset_signed_mv)
 
 * 2LO into the RF termination
 let tone_sig = v(rfp)[first, last] - v(rfn)[first, last]
@@ -58,6 +59,9 @@ let col2lo_mv = 1e3*tone_amp
 * supply
 let supply_mw = -1e3*mean(v(vdd)[first, last]*i(vdd)[first, last])
 
+* gate bias
+let vg_v = mean(v(xdut.vg)[first, last])
+
 * LO drive
 let tone_sig = v(xdut.xmix.gip)[first, last]
 let tone_f = 12e9
@@ -65,8 +69,9 @@ benches/tone_phasor
 let lo_gate_v = tone_amp
 let vdsp = v(xdut.lobip)[first, last] - v(xdut.xloi.tail)[first, last]
 let vdsn = v(xdut.lobin)[first, last] - v(xdut.xloi.tail)[first, last]
-let vdgp = v(xdut.lobip)[first, last] - v(xdut.xloi.gatep)[first, last]
-let vdgn = v(xdut.lobin)[first, last] - v(xdut.xloi.gaten)[first, last]
+* OUTP is the drain of the device whose gate is GATEN
+let vdgp = v(xdut.lobip)[first, last] - v(xdut.xloi.gaten)[first, last]
+let vdgn = v(xdut.lobin)[first, last] - v(xdut.xloi.gatep)[first, last]
 let lo_vds_peak_v = vecmax(vdsp)
 if vecmax(vdsn) > lo_vds_peak_v
   let lo_vds_peak_v = vecmax(vdsn)
@@ -77,12 +82,14 @@ if vecmax(vdgn) > lo_vdg_peak_v
 end
 
 echo "offset_mv = $&offset_mv"
+echo "offset_signed_mv = $&offset_signed_mv"
 echo "p2lo_dbm = $&p2lo_dbm"
 echo "col2lo_mv = $&col2lo_mv"
 echo "supply_mw = $&supply_mw"
 echo "lo_gate_v = $&lo_gate_v"
 echo "lo_vds_peak_v = $&lo_vds_peak_v"
 echo "lo_vdg_peak_v = $&lo_vdg_peak_v"
+echo "vg_v = $&vg_v"
 .endc
 
 .end

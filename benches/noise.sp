@@ -29,10 +29,11 @@ XIFL  ifp ifn  if_load
 * ----------------------------------------------------------------------------
 
 XPRE  nrp nrn ncp ncn nipre vdd 0  preamp
-XBP   nipre nloi nloq nif vdd 0  bias
+XBP   nipre nloi nloq nif ndac vdd 0  bias
 Vnlo  nloi 0  0.6
 Vnlq  nloq 0  0.6
 Vnif  nif  0  0.6
+Vndc  ndac 0  0.6
 
 Vns   nsp  nsn  dc 0 ac 1
 Rnp   nsp  nrp  50  noisy=0
@@ -52,10 +53,11 @@ Rmr   nmn  0    1.5k  noisy=0
 * The mixer's own noise is taken as the thermal noise of its 2-path source
 * resistance, about 1 kohm a side from the IF output pole.
 XIFB  nfp nfn nop non niif vdd 0  if_buffer
-XBI   nbpre nbloi nbloq niif vdd 0  bias
+XBI   nbpre nbloi nbloq niif nbdac vdd 0  bias
 Vbpr  nbpre 0  0.9
 Vblo  nbloi 0  0.6
 Vblq  nbloq 0  0.6
+Vbdc  nbdac 0  0.6
 Rfp   nfp  0  1k
 Rfn   nfn  0  1k
 XIFN  nop non  if_load

@@ -43,10 +43,11 @@ XIFL  ifp ifn  if_load
 * ----------------------------------------------------------------------------
 
 XPRE  prp prn pcp pcn pipre vdd 0  preamp
-XBIA  pipre piloi piloq piif vdd 0  bias
+XBIA  pipre piloi piloq piif pidac vdd 0  bias
 Vloi  piloi 0  0.6
 Vloq  piloq 0  0.6
 Vif   piif  0  0.6
+Vdac  pidac 0  0.6
 
 Vp1   prp  0    dc 0 ac 0  portnum 1 z0 50
 Vp2   prn  0    dc 0 ac 0  portnum 2 z0 50

@@ -4,13 +4,16 @@
 * Mirror loads
 * ----------------------------------------------------------------------------
 
-* Each output drives the diode of the stage it biases.
-.subckt bias_loads IPRE ILOI ILOQ IIF VDD
+* Each output drives the diode of the stage it biases, and IDAC the gate
+* bias string and replica of the real DAC. The code moves no current, so
+* its pins are held at 0.
+.subckt bias_loads IPRE ILOI ILOQ IIF IDAC VDD
 XQ1   IPRE  IPRE  QE   0    npn13G2       Nx=1                                                   $ pre-amplifier reference diode
 XRE   QE    0     0         rppd          w=4u   l=0.64u  b=0                                      $ 59 ohm ballast, as in the pre-amplifier
 XNI   ILOI  ILOI  0    0    sg13_lv_nmos  w=16u  l=1u     ng=8  as=2.4p ad=2.4p ps=20u  pd=20u   $ LO buffer tail diode
 XNQ   ILOQ  ILOQ  0    0    sg13_lv_nmos  w=16u  l=1u     ng=8  as=2.4p ad=2.4p ps=20u  pd=20u   $ LO buffer tail diode
 XPF   IIF   IIF   VDD  VDD  sg13_lv_pmos  w=4u   l=0.5u   ng=1  as=1.1p ad=1.1p ps=8.6u pd=8.6u  $ IF buffer tail diode
+XDAC  0 0 0 0  IDAC  VG   VDD  0    bias_dac                                                     $ gate bias string and replica
 .ends bias_loads
 
 * ----------------------------------------------------------------------------
@@ -20,8 +23,8 @@ XPF   IIF   IIF   VDD  VDD  sg13_lv_pmos  w=4u   l=0.5u   ng=1  as=1.1p ad=1.1p 
 * The settled value comes from this copy, held in the conducting state, and
 * never from the end of the ramp, which would agree with a core stuck off.
 VON    SON   0  {vdd}
-XON    PON ILON IQON IFON SON 0  bias
-XLON   PON ILON IQON IFON SON    bias_loads
+XON    PON ILON IQON IFON IDON SON 0  bias
+XLON   PON ILON IQON IFON IDON SON    bias_loads
 .nodeset v(xon.ng)=0.35 v(xon.pg)=0.7
 
 * ----------------------------------------------------------------------------
@@ -29,8 +32,8 @@ XLON   PON ILON IQON IFON SON    bias_loads
 * ----------------------------------------------------------------------------
 
 VRA    SRA   0  pwl(0 0 10u {vdd})
-XRAMP  PRA ILRA IQRA IFRA SRA 0  bias
-XLRA   PRA ILRA IQRA IFRA SRA    bias_loads
+XRAMP  PRA ILRA IQRA IFRA IDRA SRA 0  bias
+XLRA   PRA ILRA IQRA IFRA IDRA SRA    bias_loads
 
 * thermal voltage
 BUT    UT    0  v = 1.380649e-23*(temper + 273.15)/1.602176634e-19

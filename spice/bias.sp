@@ -2,7 +2,7 @@
 * bias.sp    PTAT beta-multiplier bias reference with mirrored outputs
 * ----------------------------------------------------------------------------
 
-.subckt bias IPRE ILOI ILOQ IIF VDD VSS
+.subckt bias IPRE ILOI ILOQ IIF IDAC VDD VSS
 
 * ----------------------------------------------------------------------------
 * Core
@@ -38,6 +38,7 @@ XMS3  PG   SU   NG   VSS  sg13_lv_nmos  w=2u    l=0.5u ng=1  as=0.6p  ad=0.6p  p
 XMP5  IPRE PG   VDD  VDD  sg13_lv_pmos  w=1760u l=1u  ng=176 as=264p  ad=264p  ps=1813u pd=1813u  $ 44 units, 0.44 mA
 XMP6  ILOI PG   VDD  VDD  sg13_lv_pmos  w=580u  l=1u  ng=58  as=87p   ad=87p   ps=597u  pd=597u   $ 14.5 units, 150 uA
 XMP7  ILOQ PG   VDD  VDD  sg13_lv_pmos  w=580u  l=1u  ng=58  as=87p   ad=87p   ps=597u  pd=597u   $ same as XMP6
+XMP9  IDAC PG   VDD  VDD  sg13_lv_pmos  w=120u  l=1u  ng=12  as=18p   ad=18p   ps=124u  pd=124u   $ 3 units, 30 uA into the gate bias string
 
 * NMOS sink
 XMN8  IIF  NG   VSS  VSS  sg13_lv_nmos  w=56u   l=4u  ng=14  as=8.4p  ad=8.4p  ps=60.2u pd=60.2u  $ 5.6 units, 50 uA
