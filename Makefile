@@ -8,7 +8,7 @@ CONFIGS    := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.tom
 CODES      := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 CORNER     ?= tt
 
-.PHONY: gain check test trim sweep bench layout clean
+.PHONY: gain check test trim sweep bench crossings mismatch layout pictures clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -67,6 +67,26 @@ bench: layout
 	signoff sim signoff/rakora.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)
 
 # ----------------------------------------------------------------------------
+# Crossings and mismatch, outside CI
+# ----------------------------------------------------------------------------
+
+# Each block's shortest bench at slow_cold, at the passive and transistor
+# crossings, and at fast_hot with the low supply. The mixer core has no
+# supply pin, so it has no low-supply case.
+CROSS_BENCHES  := preamp_block lo_buffer_block mixer_core_block if_buffer_block dac_block bias_block
+SUPPLY_BENCHES := $(filter-out mixer_core_block,$(CROSS_BENCHES))
+
+crossings: layout
+	@status=0; \
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner slow_cold,slow_cold_bcs,fast_hot_wcs --out build/crossings/corners || status=1; \
+	signoff sim benches/crossings.toml $(SUPPLY_BENCHES) --corner fast_hot --at vdd=1.08 --out build/crossings/low_supply || status=1; \
+	exit $$status
+
+# idle with 100 fixed-seed samples at tt; CI runs 20
+mismatch: layout
+	signoff sim signoff/rakora.toml idle --corner tt --samples 100 --out build/mismatch
+
+# ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 
@@ -81,6 +101,11 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
 	$(KLAYOUT_PY) layout/extblock.py $@
+
+# layout pictures for the documents, generated
+pictures: layout
+	@mkdir -p doc/figures
+	for block in $(LAYOUTS); do $(KLAYOUT_PY) layout/picture.py build/layout/$$block.gds doc/figures/$$block.png || exit 1; done
 
 clean:
 	rm -rf build
