@@ -13,8 +13,8 @@ proc sweep {peak} {
     return $gains
 }
 
-case pick_peak_low  { expr {[trim::best_code [sweep 4]] == 4} }
-case pick_peak_high { expr {[trim::best_code [sweep 11]] == 11} }
+case pick_peak_low  { expr {[trim::best_code [sweep 3]] == 3} }
+case pick_peak_high { expr {[trim::best_code [sweep 12]] == 12} }
 
 # two close maxima, in both orders
 case pick_first_of_two {
@@ -55,6 +55,8 @@ case pick_rejects_text {
     raises { trim::best_code $gains }
 }
 case pick_rejects_code_0  { raises { trim::best_code [sweep 0] } }
+case pick_rejects_code_2  { raises { trim::best_code [sweep 2] } }
+case pick_rejects_code_13 { raises { trim::best_code [sweep 13] } }
 case pick_rejects_code_15 { raises { trim::best_code [sweep 15] } }
 
 # sweep results from signoff's values.csv
@@ -81,6 +83,9 @@ case values_rejects_garbled_line {
 }
 case values_rejects_no_gain {
     raises { trim::gains_of_values [file join $cases values_no_gain.csv] gain tt }
+}
+case values_rejects_fraction {
+    raises { trim::gains_of_values [file join $cases values_fraction.csv] gain tt }
 }
 case values_rejects_repeat {
     raises { trim::gains_of_values [file join $cases values_repeat.csv] gain tt }

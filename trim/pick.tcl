@@ -35,7 +35,7 @@ proc trim::gains_of_values {path row corner} {
         if {$name ne $row} {
             continue
         }
-        if {[regexp {^(\S+) code=(\d+)$} $where -> place code]} {
+        if {[regexp {^(\S+) code=(\d+)(?:\.0*)?$} $where -> place code]} {
         } elseif {[regexp {^(\S+)$} $where -> place]} {
             set code stored
         } else {
@@ -64,9 +64,11 @@ proc trim::gains_of_values {path row corner} {
 
 # best_code
 # gains holds code and gain pairs. Every code from 0 to 15 must be there, and
-# the best must lie inside the range, because an end code has no neighbour.
+# the best must lie at least 3 codes from either end, so that temperature
+# and the two neighbours stay inside the range.
 proc trim::best_code {gains} {
-    set codes 16
+    set codes  16
+    set margin 3
     if {[dict size $gains] != $codes} {
         error "expected $codes codes, got [dict size $gains]"
     }
@@ -83,8 +85,8 @@ proc trim::best_code {gains} {
             set best $code
         }
     }
-    if {$best == 0 || $best == $codes - 1} {
-        error "best code $best lies at the end of the range"
+    if {$best < $margin || $best > $codes - 1 - $margin} {
+        error "best code $best lies within $margin codes of the end of the range"
     }
     return $best
 }

@@ -3,4 +3,4 @@
 * ----------------------------------------------------------------------------
 
 * Written by 'make trim' from the transistor sweep at tt. Do not edit.
-.param code = 10
+.param code = 7
