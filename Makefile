@@ -73,13 +73,14 @@ bench: layout
 # Each block's shortest bench at slow_cold, at the passive and transistor
 # crossings, and at fast_hot with the low supply. The mixer core has no
 # supply pin, so it has no low-supply case.
-CROSS_BENCHES  := preamp_block lo_buffer_block mixer_core_block if_buffer_block dac_block bias_block
-SUPPLY_BENCHES := $(filter-out mixer_core_block,$(CROSS_BENCHES))
+CROSS_BENCHES := preamp_block lo_buffer_block if_buffer_block dac_block bias_block
+CROSS_CORNERS := slow_cold,slow_cold_bcs,fast_hot_wcs
 
 crossings: layout
 	@status=0; \
-	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner slow_cold,slow_cold_bcs,fast_hot_wcs --out build/crossings/corners || status=1; \
-	signoff sim benches/crossings.toml $(SUPPLY_BENCHES) --corner fast_hot --at vdd=1.08 --out build/crossings/low_supply || status=1; \
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --out build/crossings/corners || status=1; \
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner fast_hot --at vdd=1.08 --out build/crossings/low_supply || status=1; \
+	signoff sim benches/crossings_mixer_core.toml mixer_core_block --corner $(CROSS_CORNERS) --out build/crossings/mixer_core || status=1; \
 	exit $$status
 
 # idle with 100 fixed-seed samples at tt; CI runs 20

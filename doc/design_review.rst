@@ -143,3 +143,79 @@ Each held for the plan as written.
        from 1 to 100 GHz, and sparam.mu_min is the smaller.
      - sparam.mu_min (row stability) and sparam.mu_cm_min (row
        stability_common_mode).
+
+3. Review of the first circuit
+==============================
+
+The first circuit was simulated at every corner on its schematic, and the
+two budgets that it showed wrong were changed in the plan, which was then
+reviewed again with the measured figures. Each finding below is covered by
+the bench and figure named in the last column. Every figure quoted comes
+from the drawn and extracted mixer core and IF buffer, with the other
+blocks on their schematics, in the `signoff sim` runs of 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR13
+     - The gate bias was a fraction of VDD while the best bias follows the
+       switch threshold. The best code moved from 10 at tt to 6 or lower
+       at fast_hot and 14 or higher at slow_cold, and slow_cold gave
+       -1.68 dB at the stored code 10.
+     - serious
+     - The bias reference gained a PTAT output (IDAC, 30.6 uA at tt) that
+       runs down a string of 715 ohm rppd units into a diode-connected
+       replica of 46 of the switch's own fingers, so VG is the replica
+       voltage plus the code times a step of 15.3 to 29.4 mV.
+     - `make trim` and `make sweep` (conv at each corner over the codes):
+       best codes 7, 9, 7 and 6 at tt, slow_cold, slow_hot and fast_hot.
+       At the stored code 7 each corner lies within 0.26 dB of its own
+       best, and slow_cold gives 7.72 dB.
+   * - DR14
+     - The IF buffer gave +0.45 dB at tt and -0.17 dB at slow_cold into
+       the load against +3 dB, because the load's 1 kohm a side is in
+       parallel with R_L.
+     - serious
+     - 0.5 mA a side into 200 ohm rppd loads, a 300 um pair at 0.13 um
+       and a 20:1 tail mirror.
+     - Row if_buffer_gain of the IF buffer's own configuration, at least
+       2 dB on the extracted block (2.87 dB at fast_hot, the worst
+       corner), its block bench's IF node figure (471 fF at most), and
+       conv.gain300_rel_db (-0.67 dB at worst).
+   * - DR15
+     - A string that divides VDD from the replica up puts code 8 about
+       three codes below threshold at slow_hot, because its step falls
+       while the replica's distance to threshold grows.
+     - serious
+     - Only the PTAT-current string was built, so both terms scale with
+       temperature and VDD enters only through the IDAC mirror.
+     - The sweep at slow_hot: best code 7, the same as tt.
+   * - DR16
+     - conv with four whole-circuit transients a corner and block runs of
+       up to 140 s would take CI to 30 minutes or more on 8 cores, and the
+       model-moving fault would double it.
+     - serious
+     - conv holds one whole-circuit transient a corner until the model is
+       built, and the short-bench fault is aimed at the start-up bench,
+       whose rerun at four corners takes seconds.
+     - The README records the CI wall time and the longest bench run.
+   * - DR17
+     - A replica with narrower fingers than the switches drifts about
+       10 mV over process; the LO's start-up charge pulls VG on its
+       decoupling cap, which a weak string restores only after
+       microseconds; a best code of 1 or 14 leaves no room for
+       temperature.
+     - minor
+     - The replica uses the switch's 2 um fingers at 0.13 um. The
+       selection gates were widened to 8 um and 16 um, which holds the
+       VG source resistance under 53 kohm at slow_cold. The stored-code
+       pick fails on a best code below 3 or above 12.
+     - conv.vg_v and idle.vg_v, within 1 mV of the DC value from
+       dac_block at the best code of every corner; the tests
+       pick_rejects_code_2 and pick_rejects_code_13.
