@@ -3,31 +3,26 @@ bias_dac block bench, VG at every code from the real bias
 * dac_block.sp    Gate bias DAC levels, step and headroom
 * ----------------------------------------------------------------------------
 
+.include benches/harness.sp
+
 * ----------------------------------------------------------------------------
 * Bias and loads
 * ----------------------------------------------------------------------------
 
 * IDAC comes from the real bias block, and its other outputs drive the
 * diodes of the stages that they bias.
-.subckt dac_loads IPRE ILOI ILOQ IIF VDD
-XQ1   IPRE  IPRE  QE   0    npn13G2       Nx=1                                                   $ pre-amplifier reference diode
-XRE   QE    0     0         rppd          w=4u   l=0.64u  b=0                                      $ 59 ohm ballast
-XNI   ILOI  ILOI  0    0    sg13_lv_nmos  w=16u  l=1u     ng=8  as=2.4p ad=2.4p ps=20u  pd=20u   $ LO buffer tail diode
-XNQ   ILOQ  ILOQ  0    0    sg13_lv_nmos  w=16u  l=1u     ng=8  as=2.4p ad=2.4p ps=20u  pd=20u   $ LO buffer tail diode
-XPF   IIF   IIF   VDD  VDD  sg13_lv_pmos  w=4u   l=0.5u   ng=1  as=1.1p ad=1.1p ps=8.6u pd=8.6u  $ IF buffer tail diode
-.ends dac_loads
 
 Vdd   vdd  0  {vdd}
 
 XBIA  ipre iloi iloq iif idac vdd 0  bias
-XLDS  ipre iloi iloq iif vdd  dac_loads
+XLDS  ipre iloi iloq iif vdd  bias_diodes
 Vidac idac idacl  0
 XDAC  c3 c2 c1 c0 idacl vg vdd 0  bias_dac
 
 * The second copy takes 0.1 uA out of VG, which gives the source resistance
 * that restores VG after the LO's start-up charge.
 XBIR  ipr ilir ilqr iifr idar vdd 0  bias
-XLDR  ipr ilir ilqr iifr vdd  dac_loads
+XLDR  ipr ilir ilqr iifr vdd  bias_diodes
 XDAR  c3 c2 c1 c0 idar vgr vdd 0  bias_dac
 Ipull vgr  0  0.1u
 

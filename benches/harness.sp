@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* harness.sp    Shared LO drive, code pins and IF load
+* harness.sp    Shared drives, loads and stand-ins
 * ----------------------------------------------------------------------------
 
 * LO, 0 dBm per differential phase from 100 ohm
@@ -32,3 +32,21 @@ Rif   IFP  IFN  2k  noisy=0
 Cifp  IFP  0    0.3p
 Cifn  IFN  0    0.3p
 .ends if_load
+
+* bias outputs, each into the diode of the stage that it biases
+.subckt bias_diodes IPRE ILOI ILOQ IIF VDD
+XQ1   IPRE  IPRE  QE   0    npn13G2       Nx=1                                                   $ pre-amplifier reference diode
+XRE   QE    0     0         rppd          w=4u   l=0.64u  b=0                                      $ 59 ohm ballast, as in the pre-amplifier
+XNI   ILOI  ILOI  0    0    sg13_lv_nmos  w=16u  l=1u     ng=8  as=2.4p ad=2.4p ps=20u  pd=20u   $ LO buffer tail diode
+XNQ   ILOQ  ILOQ  0    0    sg13_lv_nmos  w=16u  l=1u     ng=8  as=2.4p ad=2.4p ps=20u  pd=20u   $ LO buffer tail diode
+XPF   IIF   IIF   VDD  VDD  sg13_lv_pmos  w=4u   l=0.5u   ng=1  as=1.1p ad=1.1p ps=8.6u pd=8.6u  $ IF buffer tail diode
+.ends bias_diodes
+
+* gate bias DAC stand-in
+* A PTAT 30 uA runs down a string into a diode-connected copy of one switch,
+* as the product's DAC does, so VG follows the switch threshold.
+.subckt gate_bias_replica VG code=8
+Bdac  0     VG    i = 30u*(temper + 273.15)/300.15
+XRS   VG    rep   0  rppd          w=1u   l={max(code, 0.05)*2u}  b=0                     $ 15 mV a step at tt
+XMR   rep   rep   0  0  sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=3.04p  ad=3.64p  ps=19u  pd=23.6u
+.ends gate_bias_replica

@@ -3,6 +3,8 @@ lo_buffer block bench, both buffers driving the drawn mixer core
 * lo_buffer_block.sp    LO buffer tuning, swing, stress and current
 * ----------------------------------------------------------------------------
 
+.include benches/harness.sp
+
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
@@ -54,12 +56,8 @@ Cifp   ifmp   0      0.4p
 Cifn   ifmn   0      0.4p
 
 * gate bias DAC
-* A PTAT 30 uA runs down a string into a diode-connected copy of one switch,
-* so VG follows the switch threshold as the product's DAC does.
 .param code = 8
-Bdac   0      vg     i=30u*(273.15+temper)/300.15
-XRS    vg     rep    0  rppd          w=1u   l={max(code, 0.05)*2u}  b=0                       $ 15 mV a step at tt
-XMR    rep    rep    0  0  sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=3.04p  ad=3.64p  ps=19u  pd=23.6u
+XVG    vg     gate_bias_replica  code={code}
 
 * ----------------------------------------------------------------------------
 * Analyses

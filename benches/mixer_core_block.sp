@@ -3,6 +3,8 @@ Mixer core block testbench
 * mixer_core_block.sp    Mixer core conversion gain from the collectors
 * ----------------------------------------------------------------------------
 
+.include benches/harness.sp
+
 .param arf  = 10m      $ per tone and side, open circuit, far below compression
 .param alo  = 0.47     $ open circuit, 0.42 V at the drains at tt
 .param llo  = 2.15n    $ tunes the drawn LO input at 12 GHz
@@ -56,11 +58,7 @@ Cifp  ifmp  0     0.4p
 Cifn  ifmn  0     0.4p
 
 * gate bias DAC
-* A PTAT 30 uA runs down the string into a diode-connected copy of one
-* switch, as the product's DAC does, so VG follows the switch threshold.
-Bdac  0     vg    i = 30u*(temper + 273.15)/300.15
-XRS   vg    rep   0  rppd  w=1u  l={max(code, 0.05)*2u}  b=0                     $ 15 mV a step at tt
-XMR   rep   rep   0  0     sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=3.04p  ad=3.64p  ps=19u  pd=23.6u
+XVG   vg    gate_bias_replica  code={code}
 
 .save v(rfcp) v(rfcn) v(ifmp) v(ifmn) v(loip) v(vg) v(xmix.gip)
 

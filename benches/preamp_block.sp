@@ -3,6 +3,8 @@ Pre-amplifier block testbench, drawn mixer core as the load
 * preamp_block.sp    Pre-amplifier bias, match, gain and stability
 * ----------------------------------------------------------------------------
 
+.include benches/harness.sp
+
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
@@ -44,20 +46,11 @@ XLOI  loip  loin  lobip lobin iloi  vdd  0  lo_buffer
 XLOQ  loqp  loqn  lobqp lobqn iloq  vdd  0  lo_buffer
 
 * LO, 0 dBm per differential phase from 100 ohm
-Vlip  slip  0     sin(0 0.447 12e9 0 0 0)
-Vlin  slin  0     sin(0 0.447 12e9 0 0 180)
-Vlqp  slqp  0     sin(0 0.447 12e9 0 0 90)
-Vlqn  slqn  0     sin(0 0.447 12e9 0 0 270)
-Rlip  slip  loip  50
-Rlin  slin  loin  50
-Rlqp  slqp  loqp  50
-Rlqn  slqn  loqn  50
+XLO   loip  loin  loqp  loqn  lo_drive
 
-* gate bias DAC, PTAT current into a diode-connected copy of one switch
+* gate bias DAC
 .param code = 8
-Bdac  0     vg    i=30u*(temper+273.15)/300.15
-XRS   vg    rep   0  rppd          w=1u   l={max(code, 0.05)*2u}  b=0                      $ 15 mV a step at tt
-XMR   rep   rep   0  0  sg13_lv_nmos  w=16u  l=0.13u  ng=8  as=3.04p  ad=3.64p  ps=19u  pd=23.6u
+XVG   vg    gate_bias_replica  code={code}
 
 * IF buffer gates
 Cifp  ifmp  0     0.4p

@@ -1,5 +1,7 @@
 * Rakora bias reference start-up from a supply ramp
 
+.include benches/harness.sp
+
 * ----------------------------------------------------------------------------
 * Mirror loads
 * ----------------------------------------------------------------------------
@@ -8,12 +10,8 @@
 * bias string and replica of the real DAC. The code moves no current, so
 * its pins are held at 0.
 .subckt bias_loads IPRE ILOI ILOQ IIF IDAC VDD
-XQ1   IPRE  IPRE  QE   0    npn13G2       Nx=1                                                   $ pre-amplifier reference diode
-XRE   QE    0     0         rppd          w=4u   l=0.64u  b=0                                      $ 59 ohm ballast, as in the pre-amplifier
-XNI   ILOI  ILOI  0    0    sg13_lv_nmos  w=16u  l=1u     ng=8  as=2.4p ad=2.4p ps=20u  pd=20u   $ LO buffer tail diode
-XNQ   ILOQ  ILOQ  0    0    sg13_lv_nmos  w=16u  l=1u     ng=8  as=2.4p ad=2.4p ps=20u  pd=20u   $ LO buffer tail diode
-XPF   IIF   IIF   VDD  VDD  sg13_lv_pmos  w=4u   l=0.5u   ng=1  as=1.1p ad=1.1p ps=8.6u pd=8.6u  $ IF buffer tail diode
-XDAC  0 0 0 0  IDAC  VG   VDD  0    bias_dac                                                     $ gate bias string and replica
+XDIO  IPRE  ILOI  ILOQ  IIF   VDD           bias_diodes
+XDAC  0 0 0 0  IDAC  VG   VDD  0    bias_dac                    $ gate bias string and replica
 .ends bias_loads
 
 * ----------------------------------------------------------------------------

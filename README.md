@@ -115,7 +115,7 @@ Twenty samples on the schematic core at fast_hot, from the comparison run of sec
 
 ### 2.6 Layout
 
-The mixer core and the IF buffer are drawn by layout/mixer_core.tcl and layout/if_buffer.tcl. Both give zero DRC errors, an LVS match and a capacitance-only extraction in their own configurations. The pictures below are generated from the layouts by layout/picture.py.
+The mixer core and the IF buffer are drawn by layout/mixer_core.tcl and layout/if_buffer.tcl. Both give zero DRC errors, an LVS match and a capacitance-only extraction in their own configurations. The areas and wiring capacitances below are signoff's figures from the run of section 2.1, and the sizes are the layouts' bounding boxes. The pictures are generated from the layouts by layout/picture.py.
 
 | block | size (um) | area (um2) | wiring capacitance (fF) |
 |---|---|---|---|
