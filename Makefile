@@ -7,19 +7,17 @@ PDK_ROOT   ?= /opt/pdk
 CONFIGS    := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 CODES      := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 CORNER     ?= tt
+CORNERS    := tt,slow_cold,slow_hot,fast_hot
 
-.PHONY: gain check test trim sweep bench crossings mismatch layout pictures clean
+.PHONY: gain check test trim model sweep bench crossings mismatch venv plots layout pictures clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 
-# Whole-circuit conversion gain at tt and the stored code. signoff sim exits
-# 1 while a row of conv prints nothing (the model rows), so the status here
-# comes from the gain itself: sweep.tcl fails when it is missing.
+# whole-circuit conversion gain at tt and the stored code
 gain: layout
-	-signoff sim signoff/rakora.toml conv --corner tt --out build/gain
-	tclsh trim/sweep.tcl build/gain/spec/values.csv tt
+	signoff sim signoff/rakora.toml sweep --corner tt --out build/gain
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -27,7 +25,7 @@ gain: layout
 
 # Every configuration runs and the tests run even after a failure, so the
 # log is whole. SIGNOFF FAIL exits 1 and SIGNOFF ERROR exits 2.
-check: layout
+check: layout venv
 	@status=0; start=$$(date +%s); \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
@@ -40,23 +38,51 @@ check: layout
 	tclsh tests/run.tcl || status=1; \
 	exit $$status
 
-test:
+test: venv
 	@tclsh tests/run.tcl
 
 # ----------------------------------------------------------------------------
-# Code sweeps
+# Model, trim and code sweeps
 # ----------------------------------------------------------------------------
 
-# Stored code: every code of the whole circuit at tt, as 'make trim'. The
-# sweep's own check of all 16 codes decides, as for the gain above.
-trim: layout
-	-signoff sim signoff/rakora.toml conv --corner tt --at code=$(CODES) --out build/trim
-	tclsh trim/sweep.tcl build/trim/spec/values.csv tt trim/typical_code.sp
+# Stored code: the trim routine on the model at tt stores the code it keeps.
+trim: layout venv
+	RAKORA_STORE=$(CURDIR)/trim/typical_code.sp signoff sim signoff/rakora.toml model --corner tt --out build/trim
 
-# Gain over codes at one corner: make sweep CORNER=slow_cold CODES=6,7,8,9
+# model fit and trim at every corner, for the datasheet
+model: layout venv
+	signoff sim signoff/rakora.toml model --corner $(CORNERS) --out build/model
+
+# Whole-circuit gain over codes at one corner:
+# make sweep CORNER=slow_cold CODES=6,7,8,9
 sweep: layout
-	-signoff sim signoff/rakora.toml conv --corner $(CORNER) --at code=$(CODES) --out build/sweep/$(CORNER)
-	tclsh trim/sweep.tcl build/sweep/$(CORNER)/spec/values.csv $(CORNER)
+	signoff sim signoff/rakora.toml sweep --corner $(CORNER) --at code=$(CODES) --out build/sweep/$(CORNER)
+
+# ----------------------------------------------------------------------------
+# Python
+# ----------------------------------------------------------------------------
+
+# cocotb runs the trim routine inside Icarus, so the venv is made from a
+# Python with a shared libpython ($$PYTHON_EXE on this machine).
+VENV_PYTHON := build/venv/bin/python
+COCOTB      := 2.0.1
+
+venv: $(VENV_PYTHON)
+
+$(VENV_PYTHON):
+	$(or $(PYTHON_EXE),python3) -m venv build/venv
+	$(VENV_PYTHON) -m pip install -q cocotb==$(COCOTB)
+
+# datasheet curves, from the run of 'make check' and the P1dB check in build/p1db
+MATPLOTLIB := 3.11.2
+PLOT_STAMP := build/venv/matplotlib.stamp
+
+$(PLOT_STAMP): $(VENV_PYTHON)
+	$(VENV_PYTHON) -m pip install -q matplotlib==$(MATPLOTLIB)
+	touch $@
+
+plots: $(PLOT_STAMP)
+	$(VENV_PYTHON) doc/plots.py
 
 # ----------------------------------------------------------------------------
 # Block benches

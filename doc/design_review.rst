@@ -113,15 +113,14 @@ Each held for the plan as written.
        biases a cold part at 1.08 V about 75 mV low. Rows passed at a
        re-trimmed code are never simulated at the code that the part uses.
      - serious
-     - conv simulates every corner at the code stored from the tt sweep at
-       1.2 V and 27 C, never at a code found at the corner. When the trim
-       routine is added it runs at 1.2 V and 27 C for each process corner,
-       and the gain, bandwidth and model rows use that code at the
-       corner's own supply and temperature.
-     - conv.gain_db and conv.gain300_rel_db at every corner, with
-       trim/typical_code.sp. At slow_cold the stored code 10 gives
-       -1.68 dB and code 13 gives 2.89 dB, so a re-trim there would report
-       at least 4.6 dB more than the part delivers.
+     - The rows are held at the code that the trim routine keeps at each
+       corner, as the specification asks, and conv also simulates every
+       corner at the code stored from tt at 1.2 V and 27 C, held by the
+       project's row gain_stored at -3 dB. The gate bias now tracks the
+       threshold (DR13), so the two codes lie within two of each other.
+     - conv.gain_stored_db at every corner (7.72 dB at slow_cold, the
+       worst), with trim/typical_code.sp. In the first circuit the stored
+       code 10 gave -1.68 dB at slow_cold.
    * - DR11
      - The beta multiplier has a stable state near zero current. A
        start-up figure taken against the end of the same ramp reads near 0 %
@@ -201,10 +200,13 @@ blocks on their schematics, in the `signoff sim` runs of 2026-12-20.
        up to 140 s would take CI to 30 minutes or more on 8 cores, and the
        model-moving fault would double it.
      - serious
-     - conv holds one whole-circuit transient a corner until the model is
-       built, and the short-bench fault is aimed at the start-up bench,
-       whose rerun at four corners takes seconds.
-     - The README records the CI wall time and the longest bench run.
+     - conv runs three whole-circuit transients a corner, and a fourth
+       only where the stored code is not the trimmed code or a neighbour.
+       Each block run for the model takes at most 23 s alone. The
+       model-moving fault is aimed at the model bench, which makes the
+       block runs, the fit and the trim with no whole-circuit transient.
+     - The README records the CI wall time, the CPU time and the time of
+       each conv and model run.
    * - DR17
      - A replica with narrower fingers than the switches drifts about
        10 mV over process; the LO's start-up charge pulls VG on its
@@ -214,8 +216,8 @@ blocks on their schematics, in the `signoff sim` runs of 2026-12-20.
      - minor
      - The replica uses the switch's 2 um fingers at 0.13 um. The
        selection gates were widened to 8 um and 16 um, which holds the
-       VG source resistance under 53 kohm at slow_cold. The stored-code
-       pick fails on a best code below 3 or above 12.
+       VG source resistance under 53 kohm at slow_cold. The trim routine
+       fails on a best code below 3 or above 12.
      - conv.vg_v and idle.vg_v, within 1 mV of the DC value from
-       dac_block at the best code of every corner; the tests
-       pick_rejects_code_2 and pick_rejects_code_13.
+       dac_block at the best code of every corner; the trim routine's
+       tests of best codes 0, 2, 13 and 15, and the row trim_code.

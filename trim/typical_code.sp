@@ -2,5 +2,6 @@
 * typical_code.sp    Stored gate bias code (generated)
 * ----------------------------------------------------------------------------
 
-* Written by 'make trim' from the transistor sweep at tt. Do not edit.
+* Written by trim/run.py, the trim routine on the model at tt ('make trim').
+* Do not edit.
 .param code = 7

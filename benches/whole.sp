@@ -1,8 +1,6 @@
-* Rakora conversion gain, two-tone transient at the stored code
-
-.include spice/rakora_top.sp
-.include trim/typical_code.sp
-.include benches/harness.sp
+* ----------------------------------------------------------------------------
+* whole.sp    Whole-circuit two-tone transient at one code
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * Device under test
@@ -17,11 +15,12 @@ Vdd   vdd  0  {vdd}
 * ----------------------------------------------------------------------------
 
 * RF, two tones from 100 ohm differential
-.param arf = 10m
+.param arf    = 10m
+.param arf300 = 10m
 Vrp1  rp1  0    sin(0 {arf} 24.1e9 0 0 0)
-Vrp2  rfsp rp1  sin(0 {arf} 24.3e9 0 0 0)
+Vrp2  rfsp rp1  sin(0 {arf300} 24.3e9 0 0 0)
 Vrn1  rn1  0    sin(0 {arf} 24.1e9 0 0 180)
-Vrn2  rfsn rn1  sin(0 {arf} 24.3e9 0 0 180)
+Vrn2  rfsn rn1  sin(0 {arf300} 24.3e9 0 0 180)
 Rsp   rfsp rfp  50
 Rsn   rfsn rfn  50
 
@@ -73,6 +72,10 @@ let if300 = tone_amp
 let gain_db        = db(if100/rf100)
 let gain300_rel_db = db(if300/rf300) - gain_db
 
+* port power and IF amplitude, for the compression check
+let rf_dbm   = 10*log10(rf100^2/(2*100)/1e-3)
+let if_amp_v = if100
+
 * gate bias
 let vg_v = mean(v(xdut.vg)[first, last])
 
@@ -97,10 +100,11 @@ end
 
 echo "gain_db = $&gain_db"
 echo "gain300_rel_db = $&gain300_rel_db"
+echo "rf_dbm = $&rf_dbm"
+echo "if_amp_v = $&if_amp_v"
 echo "lo_gate_v = $&lo_gate_v"
 echo "lo_vds_peak_v = $&lo_vds_peak_v"
 echo "lo_vdg_peak_v = $&lo_vdg_peak_v"
 echo "vg_v = $&vg_v"
 .endc
 
-.end

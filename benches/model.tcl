@@ -1,0 +1,97 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# model.tcl    Model fit and trim at one corner
+# ----------------------------------------------------------------------------
+
+# Runs as the command of the model bench, and is sourced by conv.tcl.
+
+source [file join [file dirname [info script]] blocks.tcl]
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# python of the cocotb install, made by 'make venv'
+proc model::python {} {
+    variable root
+    global env
+    if {[info exists env(RAKORA_PYTHON)]} { return $env(RAKORA_PYTHON) }
+    set python [file join $root build venv bin python]
+    if {![file executable $python]} { error "no cocotb install at $python (make venv)" }
+    return $python
+}
+
+# trim runs the test-program routine on the fitted model and returns its
+# results. A failed routine is an error, with its results when it wrote any.
+# With RAKORA_STORE set, the routine also stores its code in that file.
+proc model::trim {parameter_file folder} {
+    variable root
+    global env
+    file mkdir $folder
+    file delete [file join $folder results.txt]
+    set command [list [python] [file join $root trim run.py] $parameter_file $folder]
+    if {[info exists env(RAKORA_STORE)]} { lappend command $env(RAKORA_STORE) }
+    set status [catch {exec {*}$command 2>@1} log]
+    set file [open [file join $folder trim.log] w]
+    puts $file $log
+    close $file
+    set results [dict create]
+    set path [file join $folder results.txt]
+    if {[file exists $path]} {
+        set channel [open $path r]
+        set results [blocks::figures [read $channel]]
+        close $channel
+    }
+    if {$status} {
+        return -code error -errorcode [list TRIM $results] \
+            "trim routine failed: [lindex [split [string trim $log] \n] end]"
+    }
+    return $results
+}
+
+# fit and trim at the corner of the environment
+proc model::run {} {
+    global env
+    set dir $env(SIGNOFF_DIR)
+    set parameter_file [file join $dir rakora.par]
+    set fit [blocks::fit [file join $dir blocks] $parameter_file]
+    set results [trim $parameter_file [file join $dir trim]]
+    return [list $fit $results]
+}
+
+# figures of the model, "model" in each name
+proc model::report {results} {
+    for {set code 0} {$code < 16} {incr code} {
+        puts [format "gain_db_%d = %.4f" $code [blocks::value $results gain_db_$code]]
+    }
+    foreach name {code gain_db gain300_rel_db offset_mv idd_ma p1db_dbm} {
+        puts "$name = [blocks::value $results $name]"
+    }
+}
+
+# A routine that stopped on its range check has still measured every gain and
+# the code it found, so the bench prints them and the row trim_code judges the
+# code. Every other failure stops the bench.
+if {[info script] eq $::argv0} {
+    if {[catch {model::run} outcome]} {
+        set results {}
+        if {[lindex $::errorCode 0] eq "TRIM"} { set results [lindex $::errorCode 1] }
+        puts stderr $outcome
+        if {[dict exists $results code] && [blocks::finite [dict get $results code]]
+                && ([dict get $results code] < 3 || [dict get $results code] > 12)
+                && ![catch {
+                    for {set code 0} {$code < 16} {incr code} {
+                        blocks::value $results gain_db_$code
+                    }
+                }]} {
+            for {set code 0} {$code < 16} {incr code} {
+                puts [format "gain_db_%d = %.4f" $code [dict get $results gain_db_$code]]
+            }
+            puts "code = [dict get $results code]"
+            exit 0
+        }
+        exit 1
+    }
+    lassign $outcome fit results
+    model::report $results
+}

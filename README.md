@@ -32,68 +32,52 @@ The gate bias VG is the voltage of a diode-connected replica built from 46 of th
 
 ### 2.1 Specification rows
 
-Every figure in the table below comes from `make check`, the command that `bash .ci/run` calls, run on 2026-12-21 at commit b66a6b1 (`signoff run` on each configuration in signoff/). The rows are held at the stored code 7. The view names what was simulated: "extracted" is the whole circuit with the mixer core and IF buffer from their extracted layouts and the other blocks from their schematics. The offset and leakage rows are the worst of 20 fixed-seed mismatch samples at tt. The verdict of signoff/rakora.toml in that run is SIGNOFF OPEN, with every binding row met except model_gain, whose model is not built. signoff/if_buffer.toml gives SIGNOFF PASS in that run. signoff/mixer_core.toml stopped there with SIGNOFF ERROR, because its row had lost the statement that the core has no supply pin, and gives SIGNOFF PASS with it restored (`signoff run signoff/mixer_core.toml` on 2026-12-21, as committed in af04a3e).
+Every row with its limit, its figure at each corner, its view and the run that made it is listed in the [Rakora datasheet](doc/datasheet.rst), section 5, with the model, the trim and the main curves. Those figures come from `make check`, the command that `bash .ci/run` calls, run on 2026-12-21 in the working tree of the commit that added the datasheet. In that run signoff/rakora.toml met all 17 spec items, every binding row among them, at the trimmed codes 7, 9, 7 and 6, and both drawn blocks' configurations gave SIGNOFF PASS. The two stretch rows stay unmet and listed in signoff/pending (p1db at -21.6 to -17.6 dBm against -15 dBm, noise_figure at 12.1 dB at slow_hot against 12 dB). The gain rows are summarised below (extracted view, dB).
 
-| row | figure | limit | view | tt | slow_cold | slow_hot | fast_hot | status |
-|---|---|---|---|---|---|---|---|---|
-| gain_typical | conv.gain_db | at least 0 dB at tt | extracted | 10.58 | | | | met |
-| gain | conv.gain_db | at least -3 dB | extracted | 10.58 | 7.72 | 7.21 | 10.65 | met |
-| gain_300mhz | conv.gain300_rel_db | at least -3 dB | extracted | -0.56 | -0.59 | -0.60 | -0.47 | met |
-| model_gain | conv.model_error_db | at most 1 dB | model | | | | | not built (no model) |
-| p1db (stretch) | conv.model_p1db_dbm | at least -15 dBm | model | | | | | not built (no model) |
-| s11 | sparam.s11_db | at most -10 dB | extracted, LO on | -15.5 | -11.7 | -10.4 | -12.7 | met |
-| stability | sparam.mu_min | at least 1 | schematic pre-amplifier | 1.179 | 1.179 | 1.179 | 1.178 | met |
-| noise_figure (stretch) | noise.nf_dsb_db | at most 12 dB | estimate | 9.3 | 10.4 | 12.1 | 10.0 | unmet at slow_hot |
-| offset | idle.offset_mv | at most 15 mV, 20 samples | extracted | 3.18 | | | | met |
-| lo2_leakage | idle.p2lo_dbm | at most -40 dBm, 20 samples | extracted | -93.5 | | | | met |
-| supply_power | idle.supply_mw | at most 48 mW | extracted | 14.2 | | | | met |
-| startup | startup.iref_error_pct | at most 5 % | schematic bias | 0.00 | 0.00 | 0.00 | 0.00 | met |
-| startup_band (own) | startup.iref_band_pct | -15 to 15 % | schematic bias | -0.8 | -6.5 | -4.5 | 3.4 | met |
-| stability_common_mode (own) | sparam.mu_cm_min | at least 1 | schematic pre-amplifier | 1.179 | 1.179 | 1.179 | 1.178 | met |
-| offset_sigma (own) | idle.offset_signed_mv, sigma | at most 5 mV, 20 samples | extracted | 1.24 | | | | met |
-| mixer_core_gain (own) | mixer_core_block.gain_db | at least -9 dB | extracted mixer core | -7.11 | -7.76 | -6.87 | -7.15 | met |
-| if_buffer_gain (own) | if_buffer_block.if_gain_db | at least 2 dB | extracted IF buffer | 2.94 | 3.12 | 3.12 | 2.87 | met |
+| row | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| gain at the trimmed code, conv.gain_db | 10.58 | 7.98 | 7.21 | 10.83 |
+| gain_300mhz, conv.gain300_rel_db | -0.56 | -0.66 | -0.60 | -0.48 |
+| model_gain, conv.model_error_db | 0.05 | 0.35 | 0.17 | 0.08 |
+| gain at the code stored from tt, conv.gain_stored_db | 10.58 | 7.72 | 7.21 | 10.65 |
 
-The last two rows belong to the drawn blocks' own configurations and are measured on each block alone, with stand-ins for its neighbours. The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the IF chain's noise from .noise to the pre-amplifier's own noise factor from .noise, through the mixer gain from a short transient. At slow_hot the pre-amplifier's own noise figure is 4.1 dB, against 2.9 dB at tt, which sets the miss.
+The faults check of that run missed dac_code_order (doc/notes/model-fault-no-value.md), so signoff/rakora.toml ended SIGNOFF FAIL there. Section 2.7 gives the run that followed the fix.
 
-The specification asks for the gain, gain_300mhz, offset and lo2_leakage rows on the extracted core. The same rows on the schematic core, run with `signoff sim signoff/rakora.toml conv idle --corner tt,slow_cold,slow_hot,fast_hot --schematic` on 2026-12-21 at the same commit, are set beside the extracted figures below. The schematic core carries no wire loads, while the LO buffer is tuned to the drawn core, so the schematic's LO swing is 15 % lower.
+The same rows on the schematic core, run with `signoff sim signoff/rakora.toml conv idle --corner tt,slow_cold,slow_hot,fast_hot --schematic` on 2026-12-21 at commit b66a6b1 with conv then a deck at the stored code 7, are set beside the extracted figures of that commit below. The schematic core carries no wire loads, while the LO buffer is tuned to the drawn core, so the schematic's LO swing is 15 % lower. The circuit has not changed since that commit.
 
 | row | view | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| gain (dB) | extracted | 10.58 | 7.72 | 7.21 | 10.65 |
-| gain (dB) | schematic | 10.34 | 7.06 | 7.13 | 10.50 |
-| gain_300mhz (dB) | extracted | -0.56 | -0.59 | -0.60 | -0.47 |
-| gain_300mhz (dB) | schematic | -0.44 | -0.29 | -0.52 | -0.40 |
+| gain at code 7 (dB) | extracted | 10.58 | 7.72 | 7.21 | 10.65 |
+| gain at code 7 (dB) | schematic | 10.34 | 7.06 | 7.13 | 10.50 |
+| gain_300mhz at code 7 (dB) | extracted | -0.56 | -0.59 | -0.60 | -0.47 |
+| gain_300mhz at code 7 (dB) | schematic | -0.44 | -0.29 | -0.52 | -0.40 |
 | offset, worst of 20 (mV) | extracted | 3.18 | | | |
 | offset, worst of 20 (mV) | schematic | 5.89 | | | |
 | lo2_leakage, worst of 20 (dBm) | extracted | -93.5 | | | |
 | lo2_leakage, worst of 20 (dBm) | schematic | -83.6 | | | |
 
-### 2.2 Design figures
+### 2.2 Model and trim
 
-The `make check` run also printed the design figures below, which have no row (extracted view, stored code 7).
-
-| figure | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|
-| LO swing at the switch gates, conv.lo_gate_v (V) | 0.40 | 0.32 | 0.42 | 0.43 |
-| peak Vds of the LO pair, conv.lo_vds_peak_v (V) | 1.33 | 1.17 | 1.24 | 1.41 |
-| peak Vdg of the LO pair, conv.lo_vdg_peak_v (V) | 0.91 | 0.76 | 0.81 | 1.00 |
-| mean gate bias over the window, conv.vg_v (V) | 0.523 | 0.572 | 0.542 | 0.472 |
-| S11 with the LO off, sparam.s11_lo_off_db (dB) | -15.0 | -12.2 | -10.8 | -12.3 |
-| pre-amplifier noise figure, noise.nf_pre_db (dB) | 2.9 | 2.7 | 4.1 | 3.2 |
-
-### 2.3 Code sweeps
-
-The stored code in trim/typical_code.sp was chosen by `make trim`, which simulates the whole circuit at tt for each of the 16 codes and keeps the code of highest gain. The other corners were swept with `make sweep CORNER=... CODES=...`, and each best code has a lower code on either side. Every figure below is conv.gain_db on the extracted view, from those runs on 2026-12-20 and 2026-12-21 at the circuit of commit b66a6b1.
+The conv bench fits the model at each corner from block runs, runs the trim routine on it, and then simulates the whole circuit at the trimmed code and its two neighbours, and at the stored code where that is neither. The table below sets the model's gain against code beside whole-circuit sweeps made before the trim moved to the model (`signoff sim` of the whole circuit with `--at code=...` on 2026-12-20 and 2026-12-21, circuit of commit b66a6b1, extracted view, dB). The model's figures come from the `make check` run of section 2.1.
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6.26 | 7.51 | 8.53 | 9.32 | 9.90 | 10.30 | 10.52 | **10.58** | 10.51 | 10.30 | 9.97 | 9.54 | 8.99 | 8.35 | 7.62 | 6.79 |
-| slow_cold | | | | | | | | 7.72 | 7.91 | **7.98** | 7.94 | 7.81 | | | | |
-| slow_hot | | | | | | 6.83 | 7.11 | **7.21** | 7.15 | 6.93 | | | | | | |
-| fast_hot | | | | | 10.54 | 10.80 | **10.83** | 10.65 | 10.27 | | | | | | | |
+| tt, model | 5.83 | 7.16 | 8.26 | 9.12 | 9.77 | 10.20 | 10.45 | **10.53** | 10.46 | 10.24 | 9.90 | 9.44 | 8.86 | 8.19 | 7.42 | 6.56 |
+| tt, transistors | 6.26 | 7.51 | 8.53 | 9.32 | 9.90 | 10.30 | 10.52 | **10.58** | 10.51 | 10.30 | 9.97 | 9.54 | 8.99 | 8.35 | 7.62 | 6.79 |
+| slow_cold, model | 1.98 | 3.20 | 4.29 | 5.23 | 6.00 | 6.61 | 7.07 | 7.39 | 7.57 | **7.63** | 7.57 | 7.41 | 7.15 | 6.81 | 6.39 | 5.89 |
+| slow_cold, transistors | | | | | | | | 7.72 | 7.91 | **7.98** | 7.94 | 7.81 | | | | |
+| slow_hot, model | 1.64 | 3.10 | 4.34 | 5.34 | 6.10 | 6.62 | 6.93 | **7.04** | 6.97 | 6.74 | 6.37 | 5.85 | 5.21 | 4.45 | 3.59 | 2.61 |
+| slow_hot, transistors | | | | | | 6.83 | 7.11 | **7.21** | 7.15 | 6.93 | | | | | | |
+| fast_hot, model | 6.45 | 7.97 | 9.16 | 10.03 | 10.58 | 10.87 | **10.91** | 10.73 | 10.35 | 9.78 | 9.05 | 8.15 | 7.11 | 5.93 | 4.62 | 3.19 |
+| fast_hot, transistors | | | | | 10.54 | 10.80 | **10.83** | 10.65 | 10.27 | | | | | | | |
 
-The best codes are 7, 9, 7 and 6, all within 2 of the tt best and at least 3 from either end. At the stored code every corner lies within 0.26 dB of its own best. The first circuit, whose gate bias was a fraction of VDD, gave -1.68 dB at slow_cold at its stored code, against 7.72 dB now.
+The model keeps the same best code as the transistors at every corner (7, 9, 7 and 6), all within 2 of the tt best and at least 3 from either end, and it lies within 0.45 dB of every swept code. The stored code 7 came from the trim routine at tt (`make trim`), and at the stored code every corner lies within 0.26 dB of its own best. Two design failures of the block runs were found and mended on the way (doc/notes/model-lo-stand-in-kick.md and doc/notes/model-iif-stand-in.md).
+
+The model's input P1dB at tt is -20.8 dBm. It was checked once against the whole circuit at tt and the stored code with one tone at two levels (`signoff sim signoff/rakora.toml sweep --corner tt --at arf=0.0282,0.0562 --at arf300=0` on 2026-12-21, extracted view), which gave 0.50 dB of compression at -24.0 dBm and 2.25 dB at -18.0 dBm against 0.43 and 2.21 dB from the model at the same input powers. The sweep bench prints gain300_rel_db as well, which means nothing with the second tone off.
+
+### 2.3 Noise at the trimmed codes
+
+The noise bench runs at the stored code. Rerun at the trimmed codes of slow_cold (9) and fast_hot (6) with `signoff sim signoff/rakora.toml noise --corner C --at code=N` on 2026-12-21, the DSB estimate is 10.1 and 10.0 dB there. At tt and slow_hot the trimmed code is the stored code, and `make check` gives 9.3 and 12.1 dB. The stretch row therefore stays unmet at slow_hot alone, where the pre-amplifier's own noise figure rises to 4.1 dB from 2.9 dB at tt.
 
 ### 2.4 Crossings
 
@@ -149,7 +133,7 @@ The macro's ports are listed below.
 
 ## 4. Set-up and use
 
-Two commands do all the set-up on a fresh machine. Each installs the Debian packages that it uses and are missing (tcl, make, ngspice, magic), and the klayout Python module from PyPI where no Python on the machine has it.
+Two commands do all the set-up on a fresh machine. Each installs the Debian packages that it uses and are missing (tcl, make, ngspice, magic, iverilog), the klayout Python module from PyPI where no Python on the machine has it, and cocotb from PyPI into build/venv.
 
 | command | what it does |
 |---|---|
@@ -161,16 +145,17 @@ The other make targets are listed below. Each runs its benches through `signoff 
 | target | what it does |
 |---|---|
 | `make layout` | draws the mixer core and the IF buffer in build/layout from their Magic scripts |
+| `make venv` | makes build/venv with cocotb 2.0.1, from $PYTHON_EXE, whose libpython is shared |
 | `make bench BENCH=preamp_block CORNER=slow_cold` | one bench at one corner |
-| `make trim` | the whole circuit at tt over the 16 codes (about 9 minutes on 8 cores), and the stored code |
-| `make sweep CORNER=slow_cold CODES=7,8,9` | the whole circuit at one corner over some codes |
+| `make trim` | the model bench at tt, whose trim routine stores its code in trim/typical_code.sp |
+| `make model` | the model bench at every corner (block runs, fit and trim), for the datasheet |
+| `make sweep CORNER=slow_cold CODES=7,8,9` | the whole circuit at one corner over some codes (the sweep bench) |
+| `make plots` | the datasheet curves in doc/figures, from the runs of `make check` and `make model` |
 | `make crossings` | each block's bench at the corner crossings |
 | `make mismatch` | idle with 100 samples at tt |
 | `make pictures` | the layout pictures in doc/figures |
 
-`make check` draws the layouts, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and runs the project's own tests (`tclsh tests/run.tcl`). It fails on SIGNOFF FAIL, SIGNOFF ERROR or a failed test, and its last line counts the project's tests as 'N passed, N failed'.
-
-The stored code pick reads the gains from the spec/values.csv that `signoff sim` writes. It fails on a missing or non-finite gain and on a best code below 3 or above 12. `signoff sim` of conv ends with status 1 while the model rows print nothing, so `make gain`, `make trim` and `make sweep` take their status from that check of the gains instead.
+`make check` draws the layouts, makes build/venv, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and runs the project's own tests (`tclsh tests/run.tcl`, which also runs the Python tests of the trim routine and the model through tests/unit.py). It fails on SIGNOFF FAIL, SIGNOFF ERROR or a failed test, and its last line counts the project's tests as 'N passed, N failed'.
 
 ## 5. Sign-off
 
@@ -182,7 +167,7 @@ The machine's `signoff` command is a tool that this project needs, and only SIGN
 | signoff/mixer_core.toml | analog | the drawn mixer core: DRC, LVS, extraction and its gain on the block alone |
 | signoff/if_buffer.toml | analog | the drawn IF buffer: DRC, LVS, extraction and its gain on the block alone |
 
-Two planted faults are [[fault]] entries, each a patch under tests/faults/ that signoff applies to a copy. In bias_startup_dead the start-up pull-up of the bias reference is wired off, which the startup row catches at slow_cold, where leakage cannot start the core. In mixer_gate_phase one switch's gate is wired to the wrong LO phase in the mixer core layout, which its LVS catches.
+Three planted faults are [[fault]] entries, each a patch under tests/faults/ that signoff applies to a copy. In bias_startup_dead the start-up pull-up of the bias reference is wired off, which the startup row catches at slow_cold, where leakage cannot start the core. In dac_code_order the code pins reach the DAC's selection tree in reverse bit order, which moves the model's gain against code and its trimmed code; the project's row trim_code on the model bench catches it. In mixer_gate_phase one switch's gate is wired to the wrong LO phase in the mixer core layout, which its LVS catches.
 
 Every row that is not met, and every part of the specification that is not built yet, stands in signoff/pending with its reason, so a run ends SIGNOFF OPEN until they are closed.
 
@@ -197,8 +182,9 @@ The folders are listed below.
 | spice/ | one subcircuit a file, and rakora_top.sp, which joins them |
 | models/ | coil.sp, the lumped coils |
 | layout/ | one Magic script a drawn block, extblock.py (EXTBlock over the rppd bodies) and picture.py |
-| benches/ | the sign-off decks (conv, sparam, idle, startup, noise), block benches, the crossing configurations, and the ngspice scripts tone_phasor, port_gamma, preamp_mu and compression_point |
-| trim/ | the stored code, its sweep and its pick |
+| benches/ | the sign-off decks (sparam, idle, startup, noise), the command benches conv.tcl and model.tcl with blocks.tcl (block runs and model fit) and the block run decks in benches/model/, the whole-circuit deck whole.sp and its sweep bench, block benches, the crossing configurations, and the ngspice scripts tone_phasor, port_gamma, preamp_mu and compression_point |
+| model/ | rakora.sv, the real-number SystemVerilog model |
+| trim/ | the trim routine (routine.py, on cocotb), its runner run.py, and the stored code |
 | signoff/ | the three configurations, the locked limits and corners, pending |
 | tests/ | the project's own tests, their cases and the fault patches |
-| doc/ | design_review.rst, crossings.rst, notes/ (design failures) and figures/ |
+| doc/ | datasheet.rst, design_review.rst, crossings.rst, notes/ (design failures), plots.py and figures/ |

@@ -11,3 +11,7 @@ signoff writes each swept parameter in the place column of values.csv as a decim
 ## 3. Fix
 
 The pick accepts a whole number with a zero fraction and still refuses any other place, so a code such as 3.5 fails (test values_rejects_fraction). The tests' sweep case now carries the decimal form that signoff writes. The same sweep, read again, stored code 7.
+
+## 4. Later
+
+The stored code now comes from the trim routine on the model (trim/routine.py), which reads codes from the model itself, so this pick and its values.csv reading were removed.
