@@ -268,7 +268,9 @@ proc blocks::run_all {dirs} {
             set pending [lrange $pending 1 end]
             set here [pwd]
             cd $dir
-            set channel [open "|ngspice -b run.sp 2>@1" r]
+            # stderr goes to a file of its own, because the models' warnings
+            # written there would otherwise break the figure lines apart
+            set channel [open "|ngspice -b run.sp 2>run.err" r]
             cd $here
             fconfigure $channel -blocking 0
             dict set running $channel [list $dir ""]
@@ -303,9 +305,15 @@ proc blocks::collect {channel} {
     set file [open [file join $dir run.log] w]
     puts -nonewline $file $log
     close $file
+    set errors ""
+    if {[file exists [file join $dir run.err]]} {
+        set file [open [file join $dir run.err] r]
+        set errors [read $file]
+        close $file
+    }
     if {$status} {
         set failure "ngspice failed in $dir: [lindex [split $message \n] 0]"
-    } elseif {[regexp -line -nocase {^\s*error\M.*$} $log line]} {
+    } elseif {[regexp -line -nocase {^\s*error\M.*$} "$log\n$errors" line]} {
         set failure "ngspice error in $dir: $line"
     } else {
         dict set done $dir [figures $log]

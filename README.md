@@ -116,7 +116,7 @@ The pair is split into halves placed in the order P N N P with a dummy at each e
 
 ### 2.7 CI time
 
-The `make check` run of section 2.1 took 11 min 23 s of wall time on 8 cores and 78 CPU minutes, 682 s of it in the three sign-off runs. Its longest bench runs were the four conv runs, about 285 s each with eight runs at once, against a budget of 15 minutes. The faults check reran the startup row at four corners and the mixer core's LVS, in 7 s and 3 s.
+`bash .ci/run` in a clean clone of commit 4188b7d, with an empty HOME, took 25 min 30 s of wall time on 8 cores and 173 CPU minutes, 1492 s of it in the three sign-off runs (1110 s for the rows of signoff/rakora.toml and 288 s for its faults). Its longest bench runs were the four conv runs, 824 to 861 s each, which hold the block runs, the fit, the trim and three whole-circuit transients (four at slow_cold, where the stored code 7 is not a neighbour of the trimmed code 9). The whole-circuit transients took 240 to 400 s each and the front runs of the model 30 to 55 s each with every core busy, against 23 s alone. The four model bench runs took 285 to 314 s, and the faults check reran them at every corner for the code-order fault. That run met every row and caught bias_startup_dead and mixer_gate_phase, but signoff/rakora.toml ended SIGNOFF FAIL because dac_code_order was not caught. At slow_hot the model bench's DC run had its figure lines broken by ngspice's stderr in the shared pipe, so that run gave no value and the row was in error rather than failed. The block runs now keep stderr in a file of their own (doc/notes/model-stderr-pipe.md).
 
 ## 3. Ports
 
