@@ -116,7 +116,9 @@ The pair is split into halves placed in the order P N N P with a dummy at each e
 
 ### 2.7 CI time
 
-`bash .ci/run` in a clean clone of commit 4188b7d, with an empty HOME, took 25 min 30 s of wall time on 8 cores and 173 CPU minutes, 1492 s of it in the three sign-off runs (1110 s for the rows of signoff/rakora.toml and 288 s for its faults). Its longest bench runs were the four conv runs, 824 to 861 s each, which hold the block runs, the fit, the trim and three whole-circuit transients (four at slow_cold, where the stored code 7 is not a neighbour of the trimmed code 9). The whole-circuit transients took 240 to 400 s each and the front runs of the model 30 to 55 s each with every core busy, against 23 s alone. The four model bench runs took 285 to 314 s, and the faults check reran them at every corner for the code-order fault. That run met every row and caught bias_startup_dead and mixer_gate_phase, but signoff/rakora.toml ended SIGNOFF FAIL because dac_code_order was not caught. At slow_hot the model bench's DC run had its figure lines broken by ngspice's stderr in the shared pipe, so that run gave no value and the row was in error rather than failed. The block runs now keep stderr in a file of their own (doc/notes/model-stderr-pipe.md).
+`bash .ci/run` in a clean clone of commit 71b1f17, with an empty HOME, took 29 min 24 s of wall time on 8 cores and 210 CPU minutes, about 5 % over the 200 aimed at. The three sign-off runs took 1729 s, 1340 s of it for the rows of signoff/rakora.toml and 273 s for its faults. All three configurations gave SIGNOFF PASS, the faults check caught all three faults (dac_code_order at tt and slow_hot, where the trim routine kept code 14), and the project's tests gave 112 passed and 0 failed. Its longest bench runs were the four conv runs, 1056 to 1078 s each, which hold the block runs, the fit, the trim and three whole-circuit transients (four at slow_cold, where the stored code 7 is not a neighbour of the trimmed code 9). At tt the whole-circuit transients took 263 to 419 s each and the front runs of the model about 30 s each with every core busy, against 205 to 270 s and 23 s alone. The four model bench runs took 271 to 282 s, and the faults check reran them at every corner for the code-order fault.
+
+The clean-clone run before it, on commit 4188b7d, took 25 min 30 s and 173 CPU minutes and met every row, but missed dac_code_order. At slow_hot the model bench's DC run had its figure lines broken by ngspice's stderr in the shared pipe, so that run gave no value and the row was in error rather than failed. The block runs now keep stderr in a file of their own (doc/notes/model-stderr-pipe.md).
 
 ## 3. Ports
 
