@@ -73,7 +73,7 @@ $(VENV_PYTHON):
 	$(or $(PYTHON_EXE),python3) -m venv build/venv
 	$(VENV_PYTHON) -m pip install -q cocotb==$(COCOTB)
 
-# datasheet curves, from the run of 'make check' and the P1dB check in build/p1db
+# datasheet curves, from the runs of 'make check' and 'make model' and the P1dB check in build/p1db
 MATPLOTLIB := 3.11.2
 PLOT_STAMP := build/venv/matplotlib.stamp
 

@@ -221,22 +221,24 @@ proc blocks::output_fit {points} {
 # Runs
 # ----------------------------------------------------------------------------
 
-# deck writes one block run: the corner's header and netlist, the shared
-# drives, the parameters and one body from benches/model.
-proc blocks::deck {folder name body parameters} {
+# deck writes one run: the corner's header and netlist, the given files
+# (paths from the project's root), the parameters and then the body.
+proc blocks::deck {folder name body parameters {includes {benches/harness.sp}}} {
     variable root
     global env
     set dir [file join $folder $name]
     file mkdir $dir
     set channel [open [file join $dir run.sp] w]
-    puts $channel "* Rakora model block run, $name"
+    puts $channel "* Rakora run, $name"
     puts $channel ".include \"$env(SIGNOFF_HEADER)\""
     puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
-    puts $channel ".include \"[file join $root benches harness.sp]\""
+    foreach include $includes {
+        puts $channel ".include \"[file join $root $include]\""
+    }
     foreach {key value} $parameters {
         puts $channel ".param $key = $value"
     }
-    puts $channel ".include \"[file join $root benches model $body.sp]\""
+    puts $channel ".include \"[file join $root $body]\""
     puts $channel ".end"
     close $channel
     return $dir
@@ -386,16 +388,16 @@ proc blocks::fit {folder parameter_file} {
     file mkdir $folder
 
     # bias, gate bias and IF buffer
-    set dc_dir  [deck $folder dc dc {}]
+    set dc_dir  [deck $folder dc benches/model/dc.sp {}]
     set dc [dict get [run_all [list $dc_dir]] $dc_dir]
-    set ifb_dir [deck $folder if_buffer if_buffer {}]
+    set ifb_dir [deck $folder if_buffer benches/model/if_buffer.sp {}]
     set ifb [dict get [run_all [list $ifb_dir]] $ifb_dir]
     set cin [expr {[value $ifb cin_ff]*1e-15}]
 
     # LO drive at the mixer core
     set vg_mid   [value $dc vg_$compression_code]
     set rdac_mid [value $dc rdac_$compression_code]
-    set lo_dir [deck $folder lo lo [list vg $vg_mid rdac $rdac_mid cin $cin \
+    set lo_dir [deck $folder lo benches/model/lo.sp [list vg $vg_mid rdac $rdac_mid cin $cin \
         iloi [value $dc iloi_a] iloq [value $dc iloq_a]]]
     set lo [dict get [run_all [list $lo_dir]] $lo_dir]
     set lo_parameters {}
@@ -412,13 +414,13 @@ proc blocks::fit {folder parameter_file} {
     # front at every code, and compression at one
     set front_dirs {}
     for {set code 0} {$code < 16} {incr code} {
-        lappend front_dirs [deck $folder front_$code front [concat \
+        lappend front_dirs [deck $folder front_$code benches/model/front.sp [concat \
             [list code $code vg [value $dc vg_$code] rdac [value $dc rdac_$code] \
                  ipre [value $dc ipre_a] cin $cin \
                  arf $small_amplitude arf300 $small_amplitude] $lo_parameters]]
     }
     foreach level $compression_levels {
-        lappend front_dirs [deck $folder compression_$level front [concat \
+        lappend front_dirs [deck $folder compression_$level benches/model/front.sp [concat \
             [list code $compression_code vg $vg_mid rdac $rdac_mid \
                  ipre [value $dc ipre_a] cin $cin arf $level arf300 0] $lo_parameters]]
     }

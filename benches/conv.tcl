@@ -22,25 +22,6 @@ proc conv::stored_code {path} {
     return $code
 }
 
-# whole writes the whole-circuit deck at one code
-proc conv::whole {folder code} {
-    variable root
-    global env
-    set dir [file join $folder whole_$code]
-    file mkdir $dir
-    set channel [open [file join $dir run.sp] w]
-    puts $channel "* Rakora conversion gain, whole circuit at code $code"
-    puts $channel ".include \"$env(SIGNOFF_HEADER)\""
-    puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
-    puts $channel ".include \"[file join $root spice rakora_top.sp]\""
-    puts $channel ".include \"[file join $root benches harness.sp]\""
-    puts $channel ".param code = $code"
-    puts $channel ".include \"[file join $root benches whole.sp]\""
-    puts $channel ".end"
-    close $channel
-    return $dir
-}
-
 proc conv::run {} {
     variable root
     global env
@@ -53,7 +34,10 @@ proc conv::run {} {
     if {$stored ni $codes} { lappend codes $stored }
     set folder [file join $env(SIGNOFF_DIR) whole]
     set dirs {}
-    foreach each $codes { lappend dirs [whole $folder $each] }
+    foreach each $codes {
+        lappend dirs [blocks::deck $folder whole_$each benches/whole.sp [list code $each] \
+            {spice/rakora_top.sp benches/harness.sp}]
+    }
     set runs [blocks::run_all $dirs]
     set gains [dict create]
     foreach each $codes dir $dirs {

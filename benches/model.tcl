@@ -14,16 +14,14 @@ namespace eval model {
 # python of the cocotb install, made by 'make venv'
 proc model::python {} {
     variable root
-    global env
-    if {[info exists env(RAKORA_PYTHON)]} { return $env(RAKORA_PYTHON) }
     set python [file join $root build venv bin python]
     if {![file executable $python]} { error "no cocotb install at $python (make venv)" }
     return $python
 }
 
 # trim runs the test-program routine on the fitted model and returns its
-# results. A failed routine is an error, with its results when it wrote any.
-# With RAKORA_STORE set, the routine also stores its code in that file.
+# results. A failed routine is an error that carries its exit status and the
+# results it wrote. With RAKORA_STORE set, the routine also stores its code.
 proc model::trim {parameter_file folder} {
     variable root
     global env
@@ -31,7 +29,7 @@ proc model::trim {parameter_file folder} {
     file delete [file join $folder results.txt]
     set command [list [python] [file join $root trim run.py] $parameter_file $folder]
     if {[info exists env(RAKORA_STORE)]} { lappend command $env(RAKORA_STORE) }
-    set status [catch {exec {*}$command 2>@1} log]
+    set status [catch {exec {*}$command 2>@1} log options]
     set file [open [file join $folder trim.log] w]
     puts $file $log
     close $file
@@ -43,7 +41,10 @@ proc model::trim {parameter_file folder} {
         close $channel
     }
     if {$status} {
-        return -code error -errorcode [list TRIM $results] \
+        set exit 1
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} { set exit [lindex $code 2] }
+        return -code error -errorcode [list TRIM $exit $results] \
             "trim routine failed: [lindex [split [string trim $log] \n] end]"
     }
     return $results
@@ -69,25 +70,18 @@ proc model::report {results} {
     }
 }
 
-# A routine that stopped on its range check has still measured every gain and
-# the code it found, so the bench prints them and the row trim_code judges the
-# code. Every other failure stops the bench.
+# A routine that stopped on its margin check alone (run.py status 3) has still
+# measured every gain and the code it found, so the bench prints them and the
+# row trim_code judges the code. Every other failure stops the bench.
 if {[info script] eq $::argv0} {
     if {[catch {model::run} outcome]} {
-        set results {}
-        if {[lindex $::errorCode 0] eq "TRIM"} { set results [lindex $::errorCode 1] }
         puts stderr $outcome
-        if {[dict exists $results code] && [blocks::finite [dict get $results code]]
-                && ([dict get $results code] < 3 || [dict get $results code] > 12)
-                && ![catch {
-                    for {set code 0} {$code < 16} {incr code} {
-                        blocks::value $results gain_db_$code
-                    }
-                }]} {
+        lassign $::errorCode kind exit results
+        if {$kind eq "TRIM" && $exit == 3} {
             for {set code 0} {$code < 16} {incr code} {
-                puts [format "gain_db_%d = %.4f" $code [dict get $results gain_db_$code]]
+                puts [format "gain_db_%d = %.4f" $code [blocks::value $results gain_db_$code]]
             }
-            puts "code = [dict get $results code]"
+            puts "code = [blocks::value $results code]"
             exit 0
         }
         exit 1

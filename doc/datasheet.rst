@@ -111,9 +111,12 @@ noise figure combines .noise of the pre-amplifier and the IF buffer with the
 mixer's simulated gain, because ngspice has no periodic noise analysis.
 
 Unless a row says otherwise, the figures come from run A, `make check`
-(`signoff run` on every configuration in signoff/) on 2026-12-21 at the
-commit that added this datasheet. The offset and leakage rows are the worst of
-20 fixed-seed mismatch samples at tt, at the stored code.
+(`signoff run` on every configuration in signoff/) on 2026-12-21. The model's
+figures (model_gain, p1db, trim_code and section 6) come from run E, the model
+bench at every corner after its LO run was lengthened, and model_gain is the
+model's gain there less the whole circuit's gain in run A. The offset and
+leakage rows are the worst of 20 fixed-seed mismatch samples at tt, at the
+stored code.
 
 5.2 Specification rows
 ----------------------
@@ -126,8 +129,8 @@ Row                         Limit                    tt     slow_cold  slow_hot 
 gain_typical (dB)           at least 0 at tt         10.58                                 extracted  met
 gain (dB)                   at least -3              10.58  7.98       7.21      10.83     extracted  met
 gain_300mhz (dB)            at least -3              -0.56  -0.66      -0.60     -0.48     extracted  met
-model_gain (dB)             at most 1                0.05   0.35       0.17      0.08      model      met
-p1db, stretch (dBm)         at least -15             -20.8  -21.6      -17.6     -19.2     model      unmet
+model_gain (dB)             at most 1                0.18   0.22       0.12      0.14      model      met
+p1db, stretch (dBm)         at least -15             -21.0  -22.0      -17.7     -19.2     model      unmet
 s11 (dB)                    at most -10              -15.5  -11.7      -10.4     -12.7     extracted  met
 stability                   at least 1               1.179  1.179      1.179     1.178     schematic  met
 noise_figure, stretch (dB)  at most 12               9.3    10.4       12.1      10.0      estimate   unmet
@@ -152,7 +155,7 @@ the pre-amplifier's own noise figure is 4.1 dB against 2.9 dB at tt, which
 sets the miss. The input P1dB misses its stretch limit because the IF
 buffer's output law bends at 0.12 to 0.24 V differential, with an output
 level I R near 0.1 V a side, and because the pre-amplifier and mixer alone
-compress by 1 dB at -17.4 to -14.8 dBm.
+compress by 1 dB at -17.6 to -14.8 dBm (run E).
 
 5.3 Rows of the project
 -----------------------
@@ -240,17 +243,17 @@ compression point there. It fails on a missing or non-finite gain and on a
 best code below 3 or above 12. The code kept at tt is stored in
 trim/typical_code.sp, and the conv bench fails at tt when that file is stale.
 
-The model's gain against code and the trimmed code at each corner are
-listed below, with the transistors' gain at the trimmed code and its two
-neighbours from the conv bench of run A.
+The model's gain against code and the trimmed code at each corner (run E)
+are listed below in dB, with the transistors' gain at the trimmed code and
+its two neighbours from the conv bench of run A.
 
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ====
 Corner         0      1      2      3      4      5      6      7      8      9     10     11     12     13     14     15  Code
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ====
-tt          5.83   7.16   8.26   9.12   9.77  10.20  10.45  10.53  10.46  10.24   9.90   9.44   8.86   8.19   7.42   6.56     7
-slow_cold   1.98   3.20   4.29   5.23   6.00   6.61   7.07   7.39   7.57   7.63   7.57   7.41   7.15   6.81   6.39   5.89     9
-slow_hot    1.64   3.10   4.34   5.34   6.10   6.62   6.93   7.04   6.97   6.74   6.37   5.85   5.21   4.45   3.59   2.61     7
-fast_hot    6.45   7.97   9.16  10.03  10.58  10.87  10.91  10.73  10.35   9.78   9.05   8.15   7.11   5.93   4.62   3.19     6
+tt          6.23   7.52   8.58   9.41  10.02  10.45  10.69  10.77  10.70  10.49  10.16   9.71   9.15   8.49   7.74   6.89     7
+slow_cold   2.55   3.74   4.80   5.72   6.49   7.11   7.58   7.91   8.11   8.20   8.16   8.03   7.80   7.47   7.07   6.58     9
+slow_hot    2.10   3.51   4.71   5.67   6.40   6.91   7.21   7.33   7.28   7.07   6.71   6.22   5.60   4.87   4.02   3.07     7
+fast_hot    6.55   8.06   9.24  10.09  10.64  10.93  10.97  10.79  10.41   9.85   9.12   8.24   7.20   6.03   4.72   3.30     6
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ====
 
 The whole circuit at the same codes (extracted, run A) is given below in dB.
@@ -264,8 +267,9 @@ slow_hot   7.11        7.21          7.15
 fast_hot   10.80       10.83         10.65
 =========  ==========  ============  ==========
 
-A whole-circuit sweep of every code at tt (run D) gives the gains below in
-dB, and the model follows it within 0.45 dB. Partial sweeps of the other
+A whole-circuit sweep of every code at tt (run D, extracted) gives the gains
+below in dB. The model lies within 0.2 dB of it at every code, and within
+0.23 dB of every code that run D swept at the other corners. Partial sweeps of the other
 corners in the same run found best codes of 9, 7 and 6, the model's trimmed
 codes.
 
@@ -276,7 +280,7 @@ tt      6.26   7.51   8.53   9.32   9.90  10.30  10.52  10.58  10.51  10.30   9.
 =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 The model's supply current at the trimmed code is 11.8, 7.2, 11.5 and 18.0
-mA, and its offset, which carries no mismatch, is under 0.25 mV.
+mA, and its offset, which carries no mismatch, is under 0.25 mV (run E).
 
 7. Typical curves
 =================
@@ -286,15 +290,15 @@ runs named under it.
 
 .. figure:: figures/gain_code.png
 
-   Conversion gain against code at each corner. Lines are the model, crosses
-   the whole circuit (extracted) at the trimmed code and its neighbours, from
-   run A.
+   Conversion gain against code at each corner. Lines are the model from
+   run E, crosses the whole circuit (extracted) at the trimmed code and its
+   neighbours, from run A.
 
 .. figure:: figures/gain_if.png
 
    Conversion gain against IF frequency at the trimmed code. Lines are the
-   model, crosses the whole circuit (extracted) at 100 and 300 MHz, from
-   run A.
+   model from run E, crosses the whole circuit (extracted) at 100 and 300 MHz,
+   from run A.
 
 .. figure:: figures/s11.png
 
@@ -304,12 +308,13 @@ runs named under it.
 .. figure:: figures/compression.png
 
    IF output power against RF input power at tt and the trimmed code, 100
-   MHz IF. The line is the model from run A, and the crosses are the whole
+   MHz IF. The line is the model from run E, and the crosses are the whole
    circuit (extracted) at two single-tone levels, from run B.
 
-The model's input P1dB at tt is -20.8 dBm. The whole circuit at two single
-tone levels (run B) gives 0.50 dB of compression at -24.0 dBm and 2.25 dB at
--18.0 dBm, against 0.43 and 2.21 dB from the model at the same input powers.
+The model's input P1dB at tt is -21.0 dBm (run E). The whole circuit at two
+single tone levels (run B, extracted) gives 0.50 dB of compression at -24.0
+dBm and 2.25 dB at -18.0 dBm, against 0.39 and 2.17 dB from the model at the
+same input powers.
 
 8. Layout
 =========
@@ -355,7 +360,9 @@ B      `signoff sim signoff/rakora.toml sweep --corner tt --at arf=0.0282,0.0562
        --at arf300=0` on 2026-12-21 (build/p1db)
 C      `signoff sim signoff/rakora.toml noise --corner slow_cold --at code=9` and
        the same at fast_hot with code 6, on 2026-12-21
-D      the whole circuit over codes through `signoff sim ... --at code=...` on
-       2026-12-20 and 2026-12-21, on the circuit of commit b66a6b1, which later
-       commits leave unchanged
+D      the whole circuit (extracted) over codes through `signoff sim ... --at
+       code=...` on 2026-12-20 and 2026-12-21, on the circuit of commit b66a6b1,
+       which later commits leave unchanged
+E      `make model` on 2026-12-21, the model bench at every corner, with the
+       6 ns LO run
 =====  ==========================================================================

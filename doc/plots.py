@@ -204,7 +204,7 @@ def compression(model, check, out):
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="Datasheet curves")
-    parser.add_argument("--model", type=Path, default=ROOT / "build" / "signoff" / "rakora")
+    parser.add_argument("--model", type=Path, default=ROOT / "build" / "model")
     parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "rakora")
     parser.add_argument("--check", type=Path, default=ROOT / "build" / "p1db")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "figures")

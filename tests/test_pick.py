@@ -175,3 +175,32 @@ class ResultsFile(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StoppedOnMargin(unittest.TestCase):
+
+    def write(self, lines):
+        stream = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        stream.write("".join(line + "\n" for line in lines))
+        stream.close()
+        self.addCleanup(Path(stream.name).unlink)
+        return stream.name
+
+    def gains(self, peak):
+        return [f"gain_db_{code} = {gain}" for code, gain in sweep(peak).items()]
+
+    def test_code_past_the_end(self):
+        self.assertTrue(routine.stopped_on_margin(self.write(self.gains(14) + ["code = 14"])))
+
+    def test_code_below_three(self):
+        self.assertTrue(routine.stopped_on_margin(self.write(self.gains(2) + ["code = 2"])))
+
+    def test_code_in_range(self):
+        self.assertFalse(routine.stopped_on_margin(self.write(self.gains(8) + ["code = 8"])))
+
+    def test_gain_missing(self):
+        lines = self.gains(14)[1:] + ["code = 14"]
+        self.assertFalse(routine.stopped_on_margin(self.write(lines)))
+
+    def test_no_file(self):
+        self.assertFalse(routine.stopped_on_margin("/nonexistent/results.txt"))

@@ -178,6 +178,28 @@ def read_results(path):
     return figures
 
 
+# stopped_on_margin tells whether a routine that failed left every gain and a
+# code that the margin check refuses, so that its code can still be reported
+def stopped_on_margin(path):
+    figures = {}
+    try:
+        with open(path) as stream:
+            for line in stream:
+                name, equals, text = line.partition("=")
+                if equals:
+                    figures[name.strip()] = float(text)
+    except (OSError, ValueError):
+        return False
+    needed = [f"gain_db_{code}" for code in range(CODES)] + ["code"]
+    if not all(finite(figures.get(name)) for name in needed):
+        return False
+    try:
+        check_margin(int(figures["code"]))
+    except TrimError:
+        return True
+    return False
+
+
 # ----------------------------------------------------------------------------
 # Tester
 # ----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ ROOT        = Path(__file__).resolve().parent.parent
 VENV_PYTHON = ROOT / "build" / "venv" / "bin" / "python"
 RESULTS     = "results.txt"
 SEED        = 1
+OUT_OF_RANGE = 3                    # exit status: stopped on the margin check alone
 USAGE       = "usage: run.py PARAMETER_FILE OUT_DIR [STORED_CODE_FILE]"
 
 # cocotb lives in the venv under build/, so a run started from another
@@ -82,7 +83,7 @@ def main(arguments):
         return 1
     if tests != 1 or failures != 0:
         print(f"run.py: routine failed ({failures} of {tests})", file=sys.stderr)
-        return 1
+        return OUT_OF_RANGE if routine.stopped_on_margin(results) else 1
     try:
         figures = routine.read_results(results)
     except (OSError, routine.TrimError) as error:

@@ -32,13 +32,13 @@ The gate bias VG is the voltage of a diode-connected replica built from 46 of th
 
 ### 2.1 Specification rows
 
-Every row with its limit, its figure at each corner, its view and the run that made it is listed in the [Rakora datasheet](doc/datasheet.rst), section 5, with the model, the trim and the main curves. Those figures come from `make check`, the command that `bash .ci/run` calls, run on 2026-12-21 in the working tree of the commit that added the datasheet. In that run signoff/rakora.toml met all 17 spec items, every binding row among them, at the trimmed codes 7, 9, 7 and 6, and both drawn blocks' configurations gave SIGNOFF PASS. The two stretch rows stay unmet and listed in signoff/pending (p1db at -21.6 to -17.6 dBm against -15 dBm, noise_figure at 12.1 dB at slow_hot against 12 dB). The gain rows are summarised below (extracted view, dB).
+Every row with its limit, its figure at each corner, its view and the run that made it is listed in the [Rakora datasheet](doc/datasheet.rst), section 5, with the model, the trim and the main curves. Those figures come from `make check`, the command that `bash .ci/run` calls, run on 2026-12-21 in the working tree of the commit that added the datasheet. In that run signoff/rakora.toml met all 17 spec items, every binding row among them, at the trimmed codes 7, 9, 7 and 6, and both drawn blocks' configurations gave SIGNOFF PASS. The two stretch rows stay unmet and listed in signoff/pending (p1db from the model at -22.0 to -17.7 dBm against -15 dBm, noise_figure from the .noise estimate at 12.1 dB at slow_hot against 12 dB). The gain rows are summarised below in dB, on the extracted view except model_gain, which is the model's gain from `make model` on 2026-12-21 (after the LO run was lengthened, doc/notes/model-lo-run-window.md) less the transistors' gain from `make check`.
 
 | row | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | gain at the trimmed code, conv.gain_db | 10.58 | 7.98 | 7.21 | 10.83 |
 | gain_300mhz, conv.gain300_rel_db | -0.56 | -0.66 | -0.60 | -0.48 |
-| model_gain, conv.model_error_db | 0.05 | 0.35 | 0.17 | 0.08 |
+| model_gain, conv.model_error_db | 0.18 | 0.22 | 0.12 | 0.14 |
 | gain at the code stored from tt, conv.gain_stored_db | 10.58 | 7.72 | 7.21 | 10.65 |
 
 The faults check of that run missed dac_code_order (doc/notes/model-fault-no-value.md), so signoff/rakora.toml ended SIGNOFF FAIL there. Section 2.7 gives the run that followed the fix.
@@ -58,26 +58,26 @@ The same rows on the schematic core, run with `signoff sim signoff/rakora.toml c
 
 ### 2.2 Model and trim
 
-The conv bench fits the model at each corner from block runs, runs the trim routine on it, and then simulates the whole circuit at the trimmed code and its two neighbours, and at the stored code where that is neither. The table below sets the model's gain against code beside whole-circuit sweeps made before the trim moved to the model (`signoff sim` of the whole circuit with `--at code=...` on 2026-12-20 and 2026-12-21, circuit of commit b66a6b1, extracted view, dB). The model's figures come from the `make check` run of section 2.1.
+The conv bench fits the model at each corner from block runs, runs the trim routine on it, and then simulates the whole circuit at the trimmed code and its two neighbours, and at the stored code where that is neither. The table below sets the model's gain against code beside whole-circuit sweeps made before the trim moved to the model (`signoff sim` of the whole circuit with `--at code=...` on 2026-12-20 and 2026-12-21, circuit of commit b66a6b1, extracted view, dB). The model's figures come from `make model` on 2026-12-21, with the 6 ns LO run.
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, model | 5.83 | 7.16 | 8.26 | 9.12 | 9.77 | 10.20 | 10.45 | **10.53** | 10.46 | 10.24 | 9.90 | 9.44 | 8.86 | 8.19 | 7.42 | 6.56 |
+| tt, model | 6.23 | 7.52 | 8.58 | 9.41 | 10.02 | 10.45 | 10.69 | **10.77** | 10.70 | 10.49 | 10.16 | 9.71 | 9.15 | 8.49 | 7.74 | 6.89 |
 | tt, transistors | 6.26 | 7.51 | 8.53 | 9.32 | 9.90 | 10.30 | 10.52 | **10.58** | 10.51 | 10.30 | 9.97 | 9.54 | 8.99 | 8.35 | 7.62 | 6.79 |
-| slow_cold, model | 1.98 | 3.20 | 4.29 | 5.23 | 6.00 | 6.61 | 7.07 | 7.39 | 7.57 | **7.63** | 7.57 | 7.41 | 7.15 | 6.81 | 6.39 | 5.89 |
+| slow_cold, model | 2.55 | 3.74 | 4.80 | 5.72 | 6.49 | 7.11 | 7.58 | 7.91 | 8.11 | **8.20** | 8.16 | 8.03 | 7.80 | 7.47 | 7.07 | 6.58 |
 | slow_cold, transistors | | | | | | | | 7.72 | 7.91 | **7.98** | 7.94 | 7.81 | | | | |
-| slow_hot, model | 1.64 | 3.10 | 4.34 | 5.34 | 6.10 | 6.62 | 6.93 | **7.04** | 6.97 | 6.74 | 6.37 | 5.85 | 5.21 | 4.45 | 3.59 | 2.61 |
+| slow_hot, model | 2.10 | 3.51 | 4.71 | 5.67 | 6.40 | 6.91 | 7.21 | **7.33** | 7.28 | 7.07 | 6.71 | 6.22 | 5.60 | 4.87 | 4.02 | 3.07 |
 | slow_hot, transistors | | | | | | 6.83 | 7.11 | **7.21** | 7.15 | 6.93 | | | | | | |
-| fast_hot, model | 6.45 | 7.97 | 9.16 | 10.03 | 10.58 | 10.87 | **10.91** | 10.73 | 10.35 | 9.78 | 9.05 | 8.15 | 7.11 | 5.93 | 4.62 | 3.19 |
+| fast_hot, model | 6.55 | 8.06 | 9.24 | 10.09 | 10.64 | 10.93 | **10.97** | 10.79 | 10.41 | 9.85 | 9.12 | 8.24 | 7.20 | 6.03 | 4.72 | 3.30 |
 | fast_hot, transistors | | | | | 10.54 | 10.80 | **10.83** | 10.65 | 10.27 | | | | | | | |
 
-The model keeps the same best code as the transistors at every corner (7, 9, 7 and 6), all within 2 of the tt best and at least 3 from either end, and it lies within 0.45 dB of every swept code. The stored code 7 came from the trim routine at tt (`make trim`), and at the stored code every corner lies within 0.26 dB of its own best. Two design failures of the block runs were found and mended on the way (doc/notes/model-lo-stand-in-kick.md and doc/notes/model-iif-stand-in.md).
+The model keeps the same best code as the transistors at every corner (7, 9, 7 and 6), all within 2 of the tt best and at least 3 from either end, and it lies within 0.23 dB of every swept code. The stored code 7 came from the trim routine at tt (`make trim`), and at the stored code every corner lies within 0.26 dB of its own best. The design failures of the block runs and their fixes are in doc/notes/ (model-block-run-time.md, model-lo-stand-in-kick.md, model-iif-stand-in.md, model-lo-run-window.md, model-fault-no-value.md and model-stderr-pipe.md).
 
-The model's input P1dB at tt is -20.8 dBm. It was checked once against the whole circuit at tt and the stored code with one tone at two levels (`signoff sim signoff/rakora.toml sweep --corner tt --at arf=0.0282,0.0562 --at arf300=0` on 2026-12-21, extracted view), which gave 0.50 dB of compression at -24.0 dBm and 2.25 dB at -18.0 dBm against 0.43 and 2.21 dB from the model at the same input powers. The sweep bench prints gain300_rel_db as well, which means nothing with the second tone off.
+The model's input P1dB at tt is -21.0 dBm (`make model`). It was checked once against the whole circuit at tt and the stored code with one tone at two levels (`signoff sim signoff/rakora.toml sweep --corner tt --at arf=0.0282,0.0562 --at arf300=0` on 2026-12-21, extracted view), which gave 0.50 dB of compression at -24.0 dBm and 2.25 dB at -18.0 dBm against 0.39 and 2.17 dB from the model at the same input powers. The sweep bench prints gain300_rel_db as well, which means nothing with the second tone off.
 
 ### 2.3 Noise at the trimmed codes
 
-The noise bench runs at the stored code. Rerun at the trimmed codes of slow_cold (9) and fast_hot (6) with `signoff sim signoff/rakora.toml noise --corner C --at code=N` on 2026-12-21, the DSB estimate is 10.1 and 10.0 dB there. At tt and slow_hot the trimmed code is the stored code, and `make check` gives 9.3 and 12.1 dB. The stretch row therefore stays unmet at slow_hot alone, where the pre-amplifier's own noise figure rises to 4.1 dB from 2.9 dB at tt.
+The noise bench runs at the stored code. Rerun at the trimmed codes of slow_cold (9) and fast_hot (6) with `signoff sim signoff/rakora.toml noise --corner C --at code=N` on 2026-12-21, the DSB estimate is 10.1 and 10.0 dB there. At tt and slow_hot the trimmed code is the stored code, and `make check` gives 9.3 and 12.1 dB. Each figure is the bench's estimate from .noise of the pre-amplifier and IF buffer with the mixer gain from a short transient of the whole circuit on the extracted view. The stretch row therefore stays unmet at slow_hot alone, where the pre-amplifier's own noise figure rises to 4.1 dB from 2.9 dB at tt.
 
 ### 2.4 Crossings
 
