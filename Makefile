@@ -29,13 +29,15 @@ check: layout venv
 	@status=0; start=$$(date +%s); \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    TIMEFORMAT="$$config: %0R s wall, %0U s user, %0S s system"; \
+	    time signoff run $$config || status=1; \
 	done; \
 	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "== signoff/pending"; \
 	cat signoff/pending || status=1; \
 	echo "== project tests"; \
-	tclsh tests/run.tcl || status=1; \
+	TIMEFORMAT="project tests: %0R s wall, %0U s user, %0S s system"; \
+	time tclsh tests/run.tcl || status=1; \
 	exit $$status
 
 test: venv
@@ -49,7 +51,7 @@ test: venv
 trim: layout venv
 	RAKORA_STORE=$(CURDIR)/trim/typical_code.sp signoff sim signoff/rakora.toml model --corner tt --out build/trim
 
-# model fit and trim at every corner, for the datasheet
+# model fit and trim alone at every corner, with no whole-circuit run
 model: layout venv
 	signoff sim signoff/rakora.toml model --corner $(CORNERS) --out build/model
 
@@ -73,7 +75,7 @@ $(VENV_PYTHON):
 	$(or $(PYTHON_EXE),python3) -m venv build/venv
 	$(VENV_PYTHON) -m pip install -q cocotb==$(COCOTB)
 
-# datasheet curves, from the runs of 'make check' and 'make model' and the P1dB check in build/p1db
+# datasheet curves, from the run of 'make check' and the P1dB check in build/p1db
 MATPLOTLIB := 3.11.2
 PLOT_STAMP := build/venv/matplotlib.stamp
 
@@ -109,9 +111,13 @@ crossings: layout
 	signoff sim benches/crossings_mixer_core.toml mixer_core_block --corner $(CROSS_CORNERS) --out build/crossings/mixer_core || status=1; \
 	exit $$status
 
-# idle with 100 fixed-seed samples at tt; CI runs 20
+# idle with 100 fixed-seed samples at tt, where CI runs 20, and with 20 at
+# the two corners that CI does not sample
 mismatch: layout
-	signoff sim signoff/rakora.toml idle --corner tt --samples 100 --out build/mismatch
+	@status=0; \
+	signoff sim signoff/rakora.toml idle --corner tt --samples 100 --out build/mismatch/tt || status=1; \
+	signoff sim signoff/rakora.toml idle --corner slow_cold,fast_hot --samples 20 --out build/mismatch/corners || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Layout

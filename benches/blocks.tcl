@@ -2,15 +2,20 @@
 # blocks.tcl    Block runs and fit of the real-number model
 # ----------------------------------------------------------------------------
 
+package require math::linearalgebra
+
 namespace eval blocks {
     variable root    [file normalize [file join [file dirname [info script]] ..]]
-    variable jobs    2
+    variable jobs    4
     variable lo_ports {lobip lobin lobqp lobqn}
+
+    # gate bias points of the laws, codes spanning the DAC
+    variable point_codes {0 4 8 12 15}
 
     # small-signal tones, port amplitude a side (V)
     variable small_amplitude 10m
 
-    # compression runs, at a mid-range code
+    # compression runs, at a mid-range code that is also a point
     variable compression_code   8
     variable compression_levels {80m 250m}
 
@@ -19,7 +24,12 @@ namespace eval blocks {
     variable window_stop  7.0e-9
     variable decimation   4
 
-    # a code whose front gain falls under this is recorded at it, flagged
+    # least-squares window of the whole-circuit runs (s)
+    variable whole_start 1.0e-9
+    variable whole_stop  7.0e-9
+
+    # a point whose front gain falls under this is recorded at it, and the
+    # model flags the codes that its law puts there
     variable floor_gain 0.01
 }
 
@@ -31,47 +41,41 @@ proc blocks::finite {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
 }
 
-# solve_linear solves A x = b by Gaussian elimination with partial pivoting.
-# A is a list of rows. A singular system is an error.
-proc blocks::solve_linear {matrix vector} {
-    set size [llength $vector]
-    for {set row 0} {$row < $size} {incr row} {
-        lset matrix $row [concat [lindex $matrix $row] [lindex $vector $row]]
+# solve_normal solves the normal equations of a least-squares fit. A
+# singular system is an error.
+proc blocks::solve_normal {matrix vector} {
+    if {[catch {math::linearalgebra::solvePGauss $matrix $vector} solution]} {
+        error "singular system in a least-squares fit"
     }
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        set scale [lindex $matrix $pivot $column]
-        if {$scale == 0.0} { error "singular system in a least-squares fit" }
-        if {$pivot != $column} {
-            set swap [lindex $matrix $pivot]
-            lset matrix $pivot [lindex $matrix $column]
-            lset matrix $column $swap
-        }
-        set pivot_row [lindex $matrix $column]
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / $scale}]
-            if {$factor == 0.0} continue
-            set updated {}
-            foreach a [lindex $matrix $row] p $pivot_row {
-                lappend updated [expr {$a - $factor*$p}]
-            }
-            lset matrix $row $updated
-        }
-    }
-    set solution [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $matrix $row $size]
-        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
-            set sum [expr {$sum - [lindex $matrix $row $column]*[lindex $solution $column]}]
-        }
-        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
+    foreach value $solution {
+        if {![finite $value]} { error "singular system in a least-squares fit" }
     }
     return $solution
+}
+
+# least_squares fits coefficients to rows of basis values and their
+# targets, through the normal equations
+proc blocks::least_squares {rows targets} {
+    set transposed [math::linearalgebra::transpose $rows]
+    solve_normal [math::linearalgebra::matmul $transposed $rows] \
+                 [math::linearalgebra::matmul $transposed $targets]
+}
+
+# gate_law fits VG = zero + step * code to the gate bias of some codes. It
+# returns {zero step error}, error being the largest distance of a code's
+# gate bias from the law.
+proc blocks::gate_law {codes values} {
+    if {[llength $codes] != [llength $values] || [llength $codes] < 3} {
+        error "gate law needs three or more codes with a gate bias each"
+    }
+    set rows {}
+    foreach code $codes { lappend rows [list 1.0 [expr {double($code)}]] }
+    lassign [least_squares $rows $values] zero step
+    set worst 0.0
+    foreach code $codes value $values {
+        set worst [expr {max($worst, abs($value - $zero - $step*$code))}]
+    }
+    return [list $zero $step $worst]
 }
 
 # tone_fit fits a mean and a cosine and sine at each frequency to the samples
@@ -111,7 +115,7 @@ proc blocks::tone_fit {times values frequencies start stop {decimation 1}} {
         }
     }
 
-    set solution [solve_linear $normal $rhs]
+    set solution [solve_normal $normal $rhs]
     set result [dict create dc [lindex $solution 0]]
     set k 1
     foreach frequency $frequencies {
@@ -372,6 +376,28 @@ proc blocks::front_phasors {dir} {
                 preamp [expr {$rfc100/$rf100}] dc [dict get $output dc]]
 }
 
+# whole_figures reads a whole-circuit run's waveforms (benches/whole.sp) and
+# fits its tones: gain at 100 MHz, the 300 MHz gain against it, the port
+# power and the IF amplitude
+proc blocks::whole_figures {dir} {
+    variable whole_start
+    variable whole_stop
+    lassign [read_columns [file join $dir whole.dat] 2] times rf ifo
+    set port   [tone_fit $times $rf  {24.1e9 24.3e9 23.9e9 23.7e9 12e9 24e9} $whole_start $whole_stop 2]
+    set output [tone_fit $times $ifo {100e6 300e6} $whole_start $whole_stop 2]
+    set rf100 [lindex [dict get $port 24.1e9] 2]
+    set rf300 [lindex [dict get $port 24.3e9] 2]
+    set if100 [lindex [dict get $output 100e6] 2]
+    set if300 [lindex [dict get $output 300e6] 2]
+    set gain [expr {20*log10($if100/$rf100)}]
+    set figures [dict create gain_db $gain \
+        rf_dbm [expr {10*log10($rf100**2/(2*100)/1e-3)}] if_amp_v $if100]
+    if {$rf300 > 0.01*$rf100} {
+        dict set figures gain300_rel_db [expr {20*log10($if300/$rf300) - $gain}]
+    }
+    return $figures
+}
+
 # ----------------------------------------------------------------------------
 # Model fit
 # ----------------------------------------------------------------------------
@@ -380,6 +406,7 @@ proc blocks::front_phasors {dir} {
 # its parameter file. It returns a dict of what it measured.
 proc blocks::fit {folder parameter_file} {
     variable lo_ports
+    variable point_codes
     variable small_amplitude
     variable compression_code
     variable compression_levels
@@ -389,10 +416,12 @@ proc blocks::fit {folder parameter_file} {
 
     # bias, gate bias and IF buffer
     set dc_dir  [deck $folder dc benches/model/dc.sp {}]
-    set dc [dict get [run_all [list $dc_dir]] $dc_dir]
-    set ifb_dir [deck $folder if_buffer benches/model/if_buffer.sp {}]
-    set ifb [dict get [run_all [list $ifb_dir]] $ifb_dir]
-    set cin [expr {[value $ifb cin_ff]*1e-15}]
+    set ifb_dir [deck $folder if_buffer benches/model/if_buffer.sp {} \
+        {benches/harness.sp benches/model/if_bias.sp}]
+    set first [run_all [list $dc_dir $ifb_dir]]
+    set dc  [dict get $first $dc_dir]
+    set ifb [dict get $first $ifb_dir]
+    set cin [expr {[value $ifb if_node_ff]*1e-15}]
 
     # LO drive at the mixer core
     set vg_mid   [value $dc vg_$compression_code]
@@ -411,41 +440,46 @@ proc blocks::fit {folder parameter_file} {
         }
     }
 
-    # front at every code, and compression at one
+    # front at the points, and compression at one of them
     set front_dirs {}
-    for {set code 0} {$code < 16} {incr code} {
+    foreach code $point_codes {
         lappend front_dirs [deck $folder front_$code benches/model/front.sp [concat \
             [list code $code vg [value $dc vg_$code] rdac [value $dc rdac_$code] \
                  ipre [value $dc ipre_a] cin $cin \
                  arf $small_amplitude arf300 $small_amplitude] $lo_parameters]]
     }
+    set compression_dirs {}
     foreach level $compression_levels {
-        lappend front_dirs [deck $folder compression_$level benches/model/front.sp [concat \
+        lappend compression_dirs [deck $folder compression_$level benches/model/front.sp [concat \
             [list code $compression_code vg $vg_mid rdac $rdac_mid \
                  ipre [value $dc ipre_a] cin $cin arf $level arf300 0] $lo_parameters]]
     }
-    set runs [run_all $front_dirs]
+    set runs [run_all [concat $front_dirs $compression_dirs]]
 
     # IF buffer
-    set buffer100  [value $ifb gain100]
-    set buffer300  [value $ifb gain300]
+    set buffer100  [expr {10**([value $ifb if_gain_db]/20.0)}]
+    set buffer300  [expr {$buffer100*10**([value $ifb if_gate_gain300_rel_db]/20.0)}]
     set buffer_pole [pole_of $buffer100 $buffer300]
     set buffer_gain [expr {$buffer100 / [pole_response $buffer_pole 100e6]}]
-    set output_points {}
-    set small [value $ifb "level 20m" 1]
-    set small_in [value $ifb "level 20m" 0]
+    # output law, each level against the lowest
+    set levels {}
     foreach name [dict keys $ifb "level *"] {
-        set in  [value $ifb $name 0]
-        set out [value $ifb $name 1]
+        lappend levels [list [value $ifb $name 0] [value $ifb $name 1]]
+    }
+    if {[llength $levels] < 3} { error "IF buffer run printed [llength $levels] compression levels" }
+    set levels [lsort -real -index 0 $levels]
+    lassign [lindex $levels 0] small_in small
+    set output_points {}
+    foreach level $levels {
+        lassign $level in out
         lappend output_points [list [expr {$in*$buffer100}] [expr {($out/$in)/($small/$small_in)}]]
     }
     lassign [output_fit $output_points] output_sat output_order
 
-    # codes
-    set codes {}
-    set idd_common [expr {[value $dc idd_ma] + [value $lo idd_ma] + [value $ifb idd_ma]}]
-    for {set code 0} {$code < 16} {incr code} {
-        set dir [lindex $front_dirs $code]
+    # points
+    set points [dict create]
+    set idd_common [expr {[value $dc idd_ma] + [value $lo idd_ma] + [value $ifb if_idd_ma]}]
+    foreach code $point_codes dir $front_dirs {
         set front [front_phasors $dir]
         set gain100 [dict get $front gain100]
         set floor 0
@@ -457,24 +491,34 @@ proc blocks::fit {folder parameter_file} {
             set front_pole [pole_of $gain100 [dict get $front gain300]]
             set front_gain [expr {$gain100 / [pole_response $front_pole 100e6]}]
         }
-        set offset [expr {[dict get $front dc]*$buffer_gain + [value $ifb offset_mv]*1e-3}]
+        set tau [expr {$front_pole == 0.0 ? 0.0 : 1.0/(2*acos(-1)*$front_pole)}]
+        set offset [expr {[dict get $front dc]*$buffer_gain + [value $ifb if_offset_mv]*1e-3}]
         set idd [expr {($idd_common + [value [dict get $runs $dir] idd_ma])*1e-3}]
-        dict set codes $code [dict create front_gain $front_gain front_pole $front_pole \
-            offset $offset idd $idd floor $floor gain100 $gain100 \
+        dict set points $code [dict create front_gain $front_gain front_pole $front_pole \
+            tau $tau offset $offset idd $idd floor $floor gain100 $gain100 \
             gain300 [dict get $front gain300] preamp [dict get $front preamp] \
-            vg [value [dict get $runs $dir] vg_v]]
+            vg [value $dc vg_$code] vg_window [value [dict get $runs $dir] vg_v]]
     }
 
-    # front compression
-    set reference [dict get $codes $compression_code gain100]
+    # gate bias against code, from the DC run
+    set codes {}
+    set vgs {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend codes $code
+        lappend vgs [value $dc vg_$code]
+    }
+    lassign [gate_law $codes $vgs] gate_zero gate_step gate_error
+
+    # front compression, against the small tone at the same code
+    set reference [dict get $points $compression_code gain100]
     set front_points {}
-    foreach level $compression_levels {
-        set front [front_phasors [lindex $front_dirs [expr {16 + [lsearch $compression_levels $level]}]]]
+    foreach dir $compression_dirs {
+        set front [front_phasors $dir]
         lappend front_points [list [dict get $front port] [expr {[dict get $front gain100]/$reference}]]
     }
     lassign [rapp_fit {*}$front_points] front_sat front_order
 
-    # parameter file
+    # parameter file, points in rising gate bias
     set channel [open $parameter_file w]
     puts $channel "# Rakora model parameters at $env(SIGNOFF_CORNER)"
     puts $channel "# Generated by benches/blocks.tcl from the block runs in $folder."
@@ -484,14 +528,24 @@ proc blocks::fit {folder parameter_file} {
     puts $channel [format "%-15s %.6g" buffer_pole_hz $buffer_pole]
     puts $channel [format "%-15s %.6g" output_sat_v   $output_sat]
     puts $channel [format "%-15s %.6g" output_order   $output_order]
-    dict for {code entry} $codes {
-        puts $channel [format "code %2d  front_gain %.6g  front_pole_hz %.6g  offset_v %.6g  idd_a %.6g  floor %d" \
-            $code [dict get $entry front_gain] [dict get $entry front_pole] \
-            [dict get $entry offset] [dict get $entry idd] [dict get $entry floor]]
+    puts $channel [format "%-15s %.6g" gate_zero_v    $gate_zero]
+    puts $channel [format "%-15s %.6g" gate_step_v    $gate_step]
+    puts $channel [format "%-15s %.6g" front_floor    $floor_gain]
+    puts $channel ""
+    foreach code [lsort -command [list blocks::by_vg $points] $point_codes] {
+        set entry [dict get $points $code]
+        puts $channel [format "point  vg_v %.6g  front_gain %.6g  front_tau_s %.6g  offset_v %.6g  idd_a %.6g" \
+            [dict get $entry vg] [dict get $entry front_gain] [dict get $entry tau] \
+            [dict get $entry offset] [dict get $entry idd]]
     }
     close $channel
 
-    return [dict create codes $codes buffer_gain $buffer_gain buffer_pole $buffer_pole \
+    return [dict create points $points buffer_gain $buffer_gain buffer_pole $buffer_pole \
         front_sat $front_sat front_order $front_order output_sat $output_sat \
-        output_order $output_order cin $cin front_points $front_points output_points $output_points]
+        output_order $output_order cin $cin front_points $front_points output_points $output_points \
+        gate_zero $gate_zero gate_step $gate_step gate_error $gate_error]
+}
+
+proc blocks::by_vg {points first second} {
+    expr {[dict get $points $first vg] < [dict get $points $second vg] ? -1 : 1}
 }

@@ -41,7 +41,7 @@ proc conv::run {} {
     set runs [blocks::run_all $dirs]
     set gains [dict create]
     foreach each $codes dir $dirs {
-        dict set gains $each [dict get $runs $dir]
+        dict set gains $each [dict merge [dict get $runs $dir] [blocks::whole_figures $dir]]
     }
     set trimmed [dict get $gains $code]
 
@@ -61,6 +61,10 @@ proc conv::run {} {
     puts "model_gain_db = $model_gain"
     puts "model_error_db = [format %.4f [expr {abs($model_gain - $gain)}]]"
     puts "model_p1db_dbm = [blocks::value $results p1db_dbm]"
+    for {set each 0} {$each < 16} {incr each} {
+        puts [format "model_gain_db_%d = %.4f" $each [blocks::value $results gain_db_$each]]
+    }
+    puts [format "gate_step_mv = %.4f" [expr {1e3*[dict get $fit gate_step]}]]
     puts "code = $code"
     puts "stored_code = $stored"
 

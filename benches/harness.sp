@@ -3,11 +3,14 @@
 * ----------------------------------------------------------------------------
 
 * LO, 0 dBm per differential phase from 100 ohm
+* Each phase rises over 0.5 ns, because a cosine that starts at its peak
+* steps the LO buffer's input coupling, and its gate feed takes about 5 ns
+* to recover.
 .subckt lo_drive LOIP LOIN LOQP LOQN alo=0.4472
-Vlip  slip 0  sin(0 {alo} 12e9 0 0 0)
-Vlin  slin 0  sin(0 {alo} 12e9 0 0 180)
-Vlqp  slqp 0  sin(0 {alo} 12e9 0 0 90)
-Vlqn  slqn 0  sin(0 {alo} 12e9 0 0 270)
+Blip  slip 0  v = {alo}*min(time/0.5n, 1)*sin(2*pi*12e9*time)
+Blin  slin 0  v = -{alo}*min(time/0.5n, 1)*sin(2*pi*12e9*time)
+Blqp  slqp 0  v = {alo}*min(time/0.5n, 1)*cos(2*pi*12e9*time)
+Blqn  slqn 0  v = -{alo}*min(time/0.5n, 1)*cos(2*pi*12e9*time)
 Rlip  slip LOIP  50
 Rlin  slin LOIN  50
 Rlqp  slqp LOQP  50

@@ -32,13 +32,15 @@ XIFL  ifp ifn  if_load
 .save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn) v(xdut.xmix.gip) v(vdd) i(vdd) v(xdut.vg)
 .save v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail)
 
+* The LO rises over its first 0.5 ns, and the offset over 2.5 to 4.5 ns lies
+* within 3 uV of that over the last 2 ns of a 12 ns run.
 .control
-tran 1p 12n 0 1p
+tran 1p 4.5n 0 1p
 linearize v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn) v(xdut.xmix.gip) v(vdd) i(vdd) v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail) v(xdut.vg)
 
-* last 5 ns, whole periods of the LO and 2LO
+* last 2 ns, whole periods of the LO and 2LO
 let last  = length(time) - 2
-let first = last + 1 - 5000
+let first = last + 1 - 2000
 let tone_t = time[first, last]
 
 * output offset

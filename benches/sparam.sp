@@ -77,8 +77,9 @@ let s11_lo_off_db = vecmax(db((zoff - 100)/(zoff + 100)))
 echo "s11_lo_off_db = $&s11_lo_off_db"
 
 * match with the LO on, two runs of three tones
+* The LO rises over 0.5 ns, so 1.5 ns settles the port before the 5 ns window.
 save v(rfp) v(rfn) v(rfs) v(rfsn)
-tran 1p 7n 0 1p
+tran 1p 6.5n 0 1p
 linearize v(rfp) v(rfn) v(rfs) v(rfsn)
 let last    = length(time) - 2
 let first   = last + 1 - 5000
@@ -100,7 +101,7 @@ alterparam fa = 24.6e9
 alterparam fb = 25.0e9
 alterparam fc = 26.0e9
 reset
-tran 1p 7n 0 1p
+tran 1p 6.5n 0 1p
 linearize v(rfp) v(rfn) v(rfs) v(rfsn)
 let last    = length(time) - 2
 let first   = last + 1 - 5000

@@ -37,44 +37,25 @@ XIFL  ifp ifn  if_load
 * Analysis
 * ----------------------------------------------------------------------------
 
+* The window, 1 to 7 ns, holds no whole period of the IF tones, so the gain
+* comes from a least-squares fit of the written waveforms (benches/whole_fit.tcl).
+* The window holds 72 LO periods, so the LO figures are taken in the deck.
 .save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xmix.gip) v(xdut.vg)
 .save v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail)
 
 .meas tran code param='code'
 
 .control
-tran 0.5p 15n 0 0.5p
+tran 0.5p 7n 0 0.5p
 linearize v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xmix.gip) v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail) v(xdut.vg)
 
-* 10 ns window, whole periods of every tone
+let rf = v(rfp) - v(rfn)
+let ifo = v(ifp) - v(ifn)
+wrdata whole.dat rf ifo
+
 let last  = length(time) - 2
-let first = last + 1 - 20000
+let first = last + 1 - 12000
 let tone_t = time[first, last]
-
-* RF port
-let tone_sig = v(rfp)[first, last] - v(rfn)[first, last]
-let tone_f = 24.1e9
-benches/tone_phasor
-let rf100 = tone_amp
-let tone_f = 24.3e9
-benches/tone_phasor
-let rf300 = tone_amp
-
-* IF output
-let tone_sig = v(ifp)[first, last] - v(ifn)[first, last]
-let tone_f = 100e6
-benches/tone_phasor
-let if100 = tone_amp
-let tone_f = 300e6
-benches/tone_phasor
-let if300 = tone_amp
-
-let gain_db        = db(if100/rf100)
-let gain300_rel_db = db(if300/rf300) - gain_db
-
-* port power and IF amplitude, for the compression check
-let rf_dbm   = 10*log10(rf100^2/(2*100)/1e-3)
-let if_amp_v = if100
 
 * gate bias
 let vg_v = mean(v(xdut.vg)[first, last])
@@ -98,13 +79,8 @@ if vecmax(vdgn) > lo_vdg_peak_v
   let lo_vdg_peak_v = vecmax(vdgn)
 end
 
-echo "gain_db = $&gain_db"
-echo "gain300_rel_db = $&gain300_rel_db"
-echo "rf_dbm = $&rf_dbm"
-echo "if_amp_v = $&if_amp_v"
 echo "lo_gate_v = $&lo_gate_v"
 echo "lo_vds_peak_v = $&lo_vds_peak_v"
 echo "lo_vdg_peak_v = $&lo_vdg_peak_v"
 echo "vg_v = $&vg_v"
 .endc
-

@@ -221,3 +221,106 @@ blocks on their schematics, in the `signoff sim` runs of 2026-12-20.
      - conv.vg_v and idle.vg_v, within 1 mV of the DC value from
        dac_block at the best code of every corner; the trim routine's
        tests of best codes 0, 2, 13 and 15, and the row trim_code.
+
+4. Review of the drawn and trimmed design
+=========================================
+
+The drawn and trimmed design was simulated at every corner, in its sign-off
+run and in whole-circuit runs at single RF levels, LO levels and a crossing.
+The plan's sections on the stretch rows, the CI time and the drawing of the
+other four blocks were then reviewed against those figures. Cases marked
+"not built yet" belong to later work and stand in signoff/pending, under
+their own id, until that work lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR18
+     - With the noise figure estimated from a fixed 1 kohm mixer source,
+       a 12 dB noise figure at slow_hot needs about 11.9 dB of
+       pre-amplifier gain, which puts 0.31 V peak differential on the
+       collectors at -15 dBm. The stage compressions then add to 1.0 to
+       1.1 dB, so P1dB sits at -15 dBm with no margin.
+     - serious
+     - The pre-amplifier's gain floor is to come from each corner's own
+       noise run with the mixer's simulated output resistance, and the
+       compression at -15 dBm is budgeted by stage (0.2, 0.3 and 0.2 dB).
+       Not built yet.
+     - The stage compression runs and the noise bench's mixer
+       resistance, when built.
+   * - DR19
+     - An IF output level I R_L that follows absolute temperature cannot
+       give a 0.25 V 1 dB point at slow_cold. Held 0.1 V under the PMOS
+       threshold at fast_hot, it falls to 0.12 V at slow_cold, where a fully
+       steered tail gives 0.195 V.
+     - serious
+     - The output level is to follow the PMOS threshold, for example
+       through a PMOS replica. Not built yet.
+     - The IF buffer block bench, with the slow_cold 1 dB point and the
+       fast_hot saturation margin in one run, when built.
+   * - DR20
+     - The LO pair's stress limit bounds the drain swing near 0.7 V at
+       +3 dBm of LO, and a PTAT swing gives only 0.35 to 0.38 V at the
+       switch gates at slow_cold. +3 dBm of LO at fast_hot already gives
+       1.52 V of peak Vds.
+     - serious
+     - The limited LO swing is to be held flat over temperature, near
+       0.6 V at the gates, with peak Vds and Vdg at most 1.5 V at fast_hot
+       and +3 dBm. Not built yet.
+     - The LO drive runs at tt, slow_cold and fast_hot, when built.
+   * - DR21
+     - A wire of 20 um in the base or emitter path adds about 20 pH, a
+       quarter of the 0.08 nH degeneration, so the worst S11 point
+       (-10.4 dB at slow_hot) would reach -9.7 dB with one such wire and
+       -8.7 dB with two.
+     - serious
+     - Every wire in those paths is to be counted at both coil ends, the
+       S11 margin raised to 1 dB before the pre-amplifier is drawn, and
+       sparam run with the estimates at 0.5 and 1.5 times. Not built yet.
+     - sparam on the extracted pre-amplifier with the wire estimates,
+       when built.
+   * - DR22
+     - CI took 360 CPU minutes on one machine, 180 of them in 240 model
+       block runs: 20 a corner in the model bench, the same 20 in conv,
+       and 20 more in the code-order fault's rerun. Fewer runs a corner
+       with the fault still on the model bench stay near 216 CPU minutes,
+       and the four drawn blocks to come were not counted.
+     - serious
+     - Fixed. conv alone fits the model, from five front runs at codes
+       0, 4, 8, 12 and 15 with the gain, pole, offset and current of the
+       codes between them taken from a spline in the gate bias, and the
+       gate bias of every code from the DC run. The code-order fault is
+       aimed at the step of the model's gate bias law on the DAC's own
+       bench, whose rerun is one DC run. The whole-circuit and idle runs
+       were shortened under an LO drive that rises over 0.5 ns.
+     - The README's CI wall and CPU time and the time of each
+       configuration, from the clean-clone run; the rows gate_step and
+       trim_code.
+   * - DR23
+     - The +3 dBm stress check named only peak Vds, but at the off
+       device's drain peak Vdg exceeds Vds by 2 A_g - V_GS, about 0.14 V
+       with a matched input.
+     - minor
+     - Peak Vds and Vdg are both to be held at +3 dBm at fast_hot from the
+       LO source's 100 ohm. Not built yet.
+     - The LO drive run at fast_hot, when built. conv and idle already
+       print both peaks at 0 dBm.
+   * - DR24
+     - Compression read between -20 and -15 dBm alone reads 2.5 dB at tt
+       against 4.0 dB referred to the small tone.
+     - minor
+     - Each stage's compression is to be referred to a small-tone run at
+       the same corner and code. Not built yet.
+     - The stage compression runs, when built.
+   * - DR25
+     - The noise estimate was said to leave out the IF buffer's own noise.
+     - wrong
+     - None needed. The noise bench already takes the IF buffer's .noise
+       from the mixer's source resistance (s_if in benches/noise.sp).
+     - noise.nf_dsb_db at every corner.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# plots.py    Datasheet curves from the sign-off and model runs
+# plots.py    Datasheet curves from the sign-off run
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -52,24 +52,11 @@ def values_of(path):
         return {(line["row"], line["where"]): float(line["value"]) for line in csv.DictReader(stream)}
 
 
-def parameters_of(path):
-    """Globals and per-code entries of a model parameter file."""
+def pairs_of(path):
+    """Two numbers a line, as written beside the trim results."""
     if not path.exists():
         raise MissingRun(f"no {path}")
-    globals_, codes = {}, {}
-    for line in path.read_text().splitlines():
-        fields = line.split("#")[0].split()
-        if not fields:
-            continue
-        if fields[0] == "code":
-            codes[int(fields[1])] = {fields[k]: float(fields[k + 1]) for k in range(2, len(fields), 2)}
-        else:
-            globals_[fields[0]] = float(fields[1])
-    return globals_, codes
-
-
-def pole(frequency, pole_hz):
-    return 1.0 if pole_hz == 0 else 1.0 / math.sqrt(1 + (frequency / pole_hz) ** 2)
+    return [tuple(map(float, line.split())) for line in path.read_text().splitlines() if line.strip()]
 
 
 def footnote(figure, *runs):
@@ -87,46 +74,44 @@ def footnote(figure, *runs):
 # Curves
 # ----------------------------------------------------------------------------
 
-def gain_against_code(model, signoff, out):
+def conv_folder(signoff, corner):
+    return signoff / "spec" / "conv" / corner
+
+
+def gain_against_code(signoff, out):
     figure, axes = plt.subplots(figsize=(5.0, 3.4))
     for corner in CORNERS:
-        results = figures_of(model / "spec" / "model" / corner / "trim" / "results.txt")
+        folder = conv_folder(signoff, corner)
+        results = figures_of(folder / "trim" / "results.txt")
         gains = [results[f"gain_db_{code}"] for code in range(16)]
         axes.plot(range(16), gains, color=COLOURS[corner], label=f"{corner}, model")
         code = int(results["code"])
         axes.plot([code], [gains[code]], "o", color=COLOURS[corner], fillstyle="none")
 
-        # transistors at the trimmed code and its neighbours, from conv
-        whole = signoff / "spec" / "conv" / corner / "whole"
-        points = []
-        for run in sorted(whole.glob("whole_*/run.log")):
-            run_figures = figures_of(run)
-            points.append((int(run.parent.name.split("_")[1]), run_figures["gain_db"]))
-        if points:
-            axes.plot(*zip(*sorted(points)), "x", color=COLOURS[corner])
+        # transistors at the trimmed code and its neighbours
+        printed = figures_of(folder / "command.log")
+        points = [(code - 1, printed["gain_below_db"]), (code, printed["gain_db"]),
+                  (code + 1, printed["gain_above_db"])]
+        axes.plot(*zip(*points), "x", color=COLOURS[corner])
     axes.set_xlabel("code")
     axes.set_ylabel("conversion gain (dB)")
     axes.set_xticks(range(0, 16, 3))
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     axes.set_title("Gain against code (lines model, x transistors, o trimmed)", fontsize=8)
-    footnote(figure, model, signoff)
+    footnote(figure, signoff)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out / "gain_code.png", dpi=110)
 
 
-def gain_against_if(model, signoff, out):
+# The model's curve is the trim routine's own sweep of the model at the
+# trimmed code, written beside its results.
+def gain_against_if(signoff, out):
     values = values_of(signoff / "spec" / "values.csv")
     figure, axes = plt.subplots(figsize=(5.0, 3.4))
-    frequencies = [10e6 * 10 ** (k / 40) for k in range(0, 97)]
     for corner in CORNERS:
-        globals_, codes = parameters_of(model / "spec" / "model" / corner / "rakora.par")
-        results = figures_of(model / "spec" / "model" / corner / "trim" / "results.txt")
-        entry = codes[int(results["code"])]
-        gains = [20 * math.log10(entry["front_gain"] * pole(f, entry["front_pole_hz"])
-                                 * globals_["buffer_gain"] * pole(f, globals_["buffer_pole_hz"]))
-                 for f in frequencies]
-        axes.semilogx(frequencies, gains, color=COLOURS[corner], label=f"{corner}, model")
+        response = pairs_of(Path(f"{conv_folder(signoff, corner) / 'trim' / 'results.txt'}.response"))
+        axes.semilogx(*zip(*response), color=COLOURS[corner], label=f"{corner}, model")
 
         gain = values.get(("gain", corner))
         relative = values.get(("gain_300mhz", corner))
@@ -137,7 +122,7 @@ def gain_against_if(model, signoff, out):
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7)
     axes.set_title("Gain against IF at the trimmed code (x transistors)", fontsize=8)
-    footnote(figure, model, signoff)
+    footnote(figure, signoff)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out / "gain_if.png", dpi=110)
 
@@ -161,13 +146,10 @@ def s11(signoff, out):
     figure.savefig(out / "s11.png", dpi=110)
 
 
-def compression(model, check, out):
-    results_path = model / "spec" / "model" / "tt" / "trim" / "results.txt"
+def compression(signoff, check, out):
+    results_path = conv_folder(signoff, "tt") / "trim" / "results.txt"
     results = figures_of(results_path)
-    curve_path = Path(f"{results_path}.curve")
-    if not curve_path.exists():
-        raise MissingRun(f"no {curve_path}")
-    curve = [tuple(map(float, line.split())) for line in curve_path.read_text().splitlines()]
+    curve = pairs_of(Path(f"{results_path}.curve"))
 
     def dbm(amplitude):
         return 10 * math.log10(amplitude ** 2 / (2 * LOAD_OHM) / 1e-3)
@@ -186,8 +168,8 @@ def compression(model, check, out):
     # whole-circuit levels, when that run was made
     if check is not None:
         points = []
-        for run in sorted(check.glob("spec/sweep/*/run.log")):
-            run_figures = figures_of(run)
+        for run in sorted(check.glob("spec/sweep/*/")):
+            run_figures = {**figures_of(run / "run.log"), **figures_of(run / "post.log")}
             if "rf_dbm" in run_figures and "if_amp_v" in run_figures:
                 points.append((run_figures["rf_dbm"], dbm(run_figures["if_amp_v"])))
         if points:
@@ -197,24 +179,23 @@ def compression(model, check, out):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     axes.set_title("Output against input at the trimmed code, 100 MHz IF", fontsize=8)
-    footnote(figure, *([model, check] if check is not None else [model]))
+    footnote(figure, *([signoff, check] if check is not None else [signoff]))
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out / "compression.png", dpi=110)
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="Datasheet curves")
-    parser.add_argument("--model", type=Path, default=ROOT / "build" / "model")
     parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "rakora")
     parser.add_argument("--check", type=Path, default=ROOT / "build" / "p1db")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "figures")
     options = parser.parse_args(arguments)
     options.out.mkdir(parents=True, exist_ok=True)
     try:
-        gain_against_code(options.model, options.signoff, options.out)
-        gain_against_if(options.model, options.signoff, options.out)
+        gain_against_code(options.signoff, options.out)
+        gain_against_if(options.signoff, options.out)
         s11(options.signoff, options.out)
-        compression(options.model, options.check if options.check.exists() else None, options.out)
+        compression(options.signoff, options.check if options.check.exists() else None, options.out)
     except (MissingRun, KeyError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1

@@ -21,20 +21,38 @@ module rakora (
     // Parameters
     // ------------------------------------------------------------------------
 
+    localparam int POINTS = 16;                       // most gate bias points
+    localparam int LAWS   = 4;
+
+    // figures held at each gate bias point, in the order of a point line
+    localparam int GAIN   = 0;
+    localparam int TAU    = 1;
+    localparam int OFFSET = 2;
+    localparam int IDD    = 3;
+
     real  front_sat_v;
     real  front_order;
     real  buffer_gain;
     real  buffer_pole_hz;
     real  output_sat_v;
     real  output_order;
+    real  gate_zero_v;
+    real  gate_step_v;
+    real  front_floor;
 
+    int   point_count;
+    real  point_vg  [0:POINTS-1];
+    real  law       [0:LAWS-1][0:POINTS-1];
+    real  curvature [0:LAWS-1][0:POINTS-1];
+
+    // per code, from the laws
+    real  vg_of         [0:CODES-1];
     real  front_gain    [0:CODES-1];
-    real  front_pole_hz [0:CODES-1];
+    real  front_alpha   [0:CODES-1];
     real  offset_v      [0:CODES-1];
     real  idd_a         [0:CODES-1];
     logic floor_flag    [0:CODES-1];
 
-    real  front_alpha   [0:CODES-1];
     real  buffer_alpha;
 
     // ------------------------------------------------------------------------
@@ -60,6 +78,58 @@ module rakora (
         if (pole_hz == 0.0)
             return 1.0;
         return 1.0 - $exp(-2.0 * PI * pole_hz * STEP * 1.0e-12);
+    endfunction
+
+    // a time constant of zero is no pole
+    function automatic real alpha_of_tau(input real tau_s);
+        if (!finite(tau_s))
+            return not_a_number();
+        if (!(tau_s > 0.0))
+            return 1.0;
+        return 1.0 - $exp(-STEP * 1.0e-12 / tau_s);
+    endfunction
+
+    // Natural cubic spline through the points of one law. Its curvature at
+    // each point comes from the tridiagonal system of the spline, solved by
+    // elimination from the first point down.
+    task automatic fit_spline(input int which);
+        real h [0:POINTS-1];
+        real diagonal [0:POINTS-1];
+        real rhs [0:POINTS-1];
+        int  last;
+        last = point_count - 1;
+        for (int i = 0; i < last; i++)
+            h[i] = point_vg[i + 1] - point_vg[i];
+        curvature[which][0]    = 0.0;
+        curvature[which][last] = 0.0;
+        diagonal[0] = 1.0;
+        rhs[0]      = 0.0;
+        for (int i = 1; i < last; i++) begin
+            diagonal[i] = 2.0 * (h[i - 1] + h[i]);
+            rhs[i] = 6.0 * ((law[which][i + 1] - law[which][i]) / h[i]
+                          - (law[which][i] - law[which][i - 1]) / h[i - 1]);
+            if (i > 1) begin
+                diagonal[i] = diagonal[i] - h[i - 1] * h[i - 1] / diagonal[i - 1];
+                rhs[i]      = rhs[i] - h[i - 1] * rhs[i - 1] / diagonal[i - 1];
+            end
+        end
+        for (int i = last - 1; i >= 1; i--)
+            curvature[which][i] = (rhs[i] - h[i] * curvature[which][i + 1]) / diagonal[i];
+    endtask
+
+    // value of one law at a gate bias; past the end points the end pieces
+    // carry on
+    function automatic real spline_at(input int which, input real vg);
+        int  i = 0;
+        real h, a, b;
+        while (i < point_count - 2 && vg > point_vg[i + 1])
+            i++;
+        h = point_vg[i + 1] - point_vg[i];
+        a = (point_vg[i + 1] - vg) / h;
+        b = (vg - point_vg[i]) / h;
+        return a * law[which][i] + b * law[which][i + 1]
+             + ((a * a * a - a) * curvature[which][i]
+              + (b * b * b - b) * curvature[which][i + 1]) * h * h / 6.0;
     endfunction
 
     // soft limit (1 + |r|^2n)^(1/2n)
@@ -191,20 +261,6 @@ module rakora (
         return value;
     endfunction
 
-    function automatic int code_number(input string text);
-        int value = 0;
-        if (text.len() == 0 || text.len() > 2)
-            $fatal(1, "%s:%0d: malformed code '%s'", path, line_number, text);
-        for (int i = 0; i < text.len(); i++) begin
-            if (!is_digit(text[i]))
-                $fatal(1, "%s:%0d: malformed code '%s'", path, line_number, text);
-            value = 10 * value + (text[i] - "0");
-        end
-        if (value >= CODES)
-            $fatal(1, "%s:%0d: code %0d out of range", path, line_number, value);
-        return value;
-    endfunction
-
     function automatic void positive(input string key, input real value);
         if (!(value > 0.0) || !finite(value))
             $fatal(1, "%s: %s must be positive and finite, got %g", path, key, value);
@@ -213,7 +269,7 @@ module rakora (
     // words of the current line
     // Tab and carriage return are given by value, because "\r" is not a
     // SystemVerilog escape and would match the letter r.
-    localparam int  WORDS  = 12;
+    localparam int  WORDS  = 11;
     localparam byte TAB    = 8'h09;
     localparam byte RETURN = 8'h0d;
 
@@ -221,9 +277,10 @@ module rakora (
     int    word_count;
 
     // global line: key value
-    string global_keys [6] = '{"front_sat_v", "front_order", "buffer_gain",
-                               "buffer_pole_hz", "output_sat_v", "output_order"};
-    bit    global_seen [0:5];
+    string global_keys [9] = '{"front_sat_v", "front_order", "buffer_gain",
+                               "buffer_pole_hz", "output_sat_v", "output_order",
+                               "gate_zero_v", "gate_step_v", "front_floor"};
+    bit    global_seen [0:8];
 
     task automatic global_line();
         real value;
@@ -245,40 +302,44 @@ module rakora (
             3: buffer_pole_hz = value;
             4: output_sat_v   = value;
             5: output_order   = value;
+            6: gate_zero_v    = value;
+            7: gate_step_v    = value;
+            8: front_floor    = value;
         endcase
         global_seen[index] = 1;
     endtask
 
-    // code line: code N front_gain V front_pole_hz V offset_v V idd_a V floor F
-    string code_keys [5] = '{"front_gain", "front_pole_hz", "offset_v", "idd_a", "floor"};
-    bit    code_seen [0:CODES-1];
+    // point line: point vg_v V front_gain V front_tau_s V offset_v V idd_a V
+    string point_keys [5] = '{"vg_v", "front_gain", "front_tau_s", "offset_v", "idd_a"};
 
-    task automatic code_line();
-        real values [0:3];
+    task automatic point_line();
+        real values [0:4];
         int  k;
         if (word_count != WORDS)
-            $fatal(1, "%s:%0d: code line needs %0d words, has %0d",
+            $fatal(1, "%s:%0d: point line needs %0d words, has %0d",
                    path, line_number, WORDS, word_count);
-        k = code_number(words[1]);
-        if (code_seen[k])
-            $fatal(1, "%s:%0d: code %0d repeated", path, line_number, k);
-        foreach (code_keys[i]) begin
-            if (words[2 + 2 * i] != code_keys[i])
+        if (point_count == POINTS)
+            $fatal(1, "%s:%0d: more than %0d points", path, line_number, POINTS);
+        foreach (point_keys[i]) begin
+            if (words[1 + 2 * i] != point_keys[i])
                 $fatal(1, "%s:%0d: expected key %s, got '%s'",
-                       path, line_number, code_keys[i], words[2 + 2 * i]);
-            if (i < 4)
-                values[i] = number(code_keys[i], words[3 + 2 * i]);
+                       path, line_number, point_keys[i], words[1 + 2 * i]);
+            values[i] = number(point_keys[i], words[2 + 2 * i]);
         end
-        if (words[11] != "0" && words[11] != "1")
-            $fatal(1, "%s:%0d: floor must be 0 or 1, got '%s'", path, line_number, words[11]);
-        if (values[1] < 0.0)
-            $fatal(1, "%s:%0d: negative front_pole_hz", path, line_number);
-        front_gain[k]    = values[0];
-        front_pole_hz[k] = values[1];
-        offset_v[k]      = values[2];
-        idd_a[k]         = values[3];
-        floor_flag[k]    = (words[11] == "1");
-        code_seen[k]     = 1;
+        k = point_count;
+        if (!finite(values[0]))
+            $fatal(1, "%s:%0d: vg_v must be finite", path, line_number);
+        if (k > 0 && !(values[0] > point_vg[k - 1]))
+            $fatal(1, "%s:%0d: vg_v %g does not rise past %g", path, line_number,
+                   values[0], point_vg[k - 1]);
+        if (values[2] < 0.0)
+            $fatal(1, "%s:%0d: negative front_tau_s", path, line_number);
+        point_vg[k]    = values[0];
+        law[GAIN][k]   = values[1];
+        law[TAU][k]    = values[2];
+        law[OFFSET][k] = values[3];
+        law[IDD][k]    = values[4];
+        point_count++;
     endtask
 
     // split a line into words, dropping its comment
@@ -311,13 +372,7 @@ module rakora (
         byte   character;
         string line;
 
-        for (int k = 0; k < CODES; k++) begin
-            front_gain[k]    = not_a_number();
-            front_pole_hz[k] = not_a_number();
-            offset_v[k]      = not_a_number();
-            idd_a[k]         = not_a_number();
-            floor_flag[k]    = 1'bx;
-        end
+        point_count = 0;
 
         if (!$value$plusargs("parameters=%s", path))
             $fatal(1, "no +parameters=PATH given");
@@ -339,8 +394,8 @@ module rakora (
             split(line);
             if (word_count == 0)
                 continue;
-            if (words[0] == "code")
-                code_line();
+            if (words[0] == "point")
+                point_line();
             else
                 global_line();
         end
@@ -359,8 +414,27 @@ module rakora (
         if (!finite(buffer_gain))
             $fatal(1, "%s: buffer_gain must be finite", path);
 
-        for (int k = 0; k < CODES; k++)
-            front_alpha[k] = alpha(front_pole_hz[k]);
+        if (!finite(gate_zero_v) || !finite(gate_step_v))
+            $fatal(1, "%s: the gate bias law must be finite", path);
+        positive("front_floor", front_floor);
+        if (point_count < 3)
+            $fatal(1, "%s: %0d gate bias points, at least 3 needed", path, point_count);
+
+        // per code: gate bias, then each law at it
+        for (int which = 0; which < LAWS; which++)
+            fit_spline(which);
+        for (int k = 0; k < CODES; k++) begin
+            vg_of[k]       = gate_zero_v + k * gate_step_v;
+            front_gain[k]  = spline_at(GAIN, vg_of[k]);
+            front_alpha[k] = alpha_of_tau(spline_at(TAU, vg_of[k]));
+            offset_v[k]    = spline_at(OFFSET, vg_of[k]);
+            idd_a[k]       = spline_at(IDD, vg_of[k]);
+            floor_flag[k]  = 1'b0;
+            if (front_gain[k] < front_floor) begin
+                front_gain[k] = front_floor;
+                floor_flag[k] = 1'b1;
+            end
+        end
         buffer_alpha = alpha(buffer_pole_hz);
     endtask
 

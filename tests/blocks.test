@@ -52,11 +52,48 @@ case tone_fit_close_tones {
 
 case tone_fit_empty_window  { raises { blocks::tone_fit $times $values {100e6} 8e-9 9e-9 } }
 case tone_fit_short_values  { raises { blocks::tone_fit $times [lrange $values 0 end-1] {100e6} 1e-9 7e-9 } }
-case solve_linear_singular  { raises { blocks::solve_linear {{1.0 2.0} {2.0 4.0}} {1.0 2.0} } }
-case solve_linear_known {
-    lassign [blocks::solve_linear {{2.0 1.0} {1.0 3.0}} {3.0 5.0}] x y
+case solve_normal_singular  { raises { blocks::solve_normal {{1.0 2.0} {2.0 4.0}} {1.0 2.0} } }
+case solve_normal_known {
+    lassign [blocks::solve_normal {{2.0 1.0} {1.0 3.0}} {3.0 5.0}] x y
     expr {[near $x 0.8 1e-12] && [near $y 1.4 1e-12]}
 }
+
+# a window too short to tell 100 MHz from dc and a slope
+case tone_fit_degenerate {
+    raises { blocks::tone_fit $times $values {100e6 100e6} 1.5e-9 7e-9 }
+}
+
+# ----------------------------------------------------------------------------
+# Gate bias law
+# ----------------------------------------------------------------------------
+
+proc levels {zero step {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
+    set values {}
+    foreach code $codes { lappend values [expr {$zero + $step*$code}] }
+    return $values
+}
+
+case gate_law_known {
+    lassign [blocks::gate_law {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} [levels 0.37 0.022]] zero step error
+    expr {[near $zero 0.37 1e-9] && [near $step 0.022 1e-9] && [near $error 0 1e-9]}
+}
+
+# one code 5 mV off the line
+case gate_law_error {
+    set values [lreplace [levels 0.37 0.022] 9 9 [expr {0.37 + 9*0.022 + 0.005}]]
+    lassign [blocks::gate_law {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} $values] zero step error
+    expr {$error > 0.004 && $error < 0.005}
+}
+
+# codes that reach the taps in bit-reversed order give a shallow law
+case gate_law_reversed {
+    set taps {0 8 4 12 2 10 6 14 1 9 5 13 3 11 7 15}
+    lassign [blocks::gate_law {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} [levels 0.37 0.022 $taps]] zero step error
+    expr {[near $step [expr {0.022*8/21.25}] 1e-9] && $error > 0.1}
+}
+
+case gate_law_too_few  { raises { blocks::gate_law {0 1} {0.37 0.39} } }
+case gate_law_unpaired { raises { blocks::gate_law {0 1 2} {0.37 0.39} } }
 
 # ----------------------------------------------------------------------------
 # Poles
@@ -115,6 +152,37 @@ case read_columns_garbled {
     close $channel
     raises { blocks::read_columns $path 2 }
 }
+
+# ----------------------------------------------------------------------------
+# Whole-circuit gain
+# ----------------------------------------------------------------------------
+
+# whole_run writes a whole.dat of RF tones at the port and IF tones at the
+# output, 0.5 ps apart, as benches/whole.sp does
+proc whole_run {name rf100 rf300 if100 if300} {
+    global scratch_root
+    set dir [file join $scratch_root $name]
+    file mkdir $dir
+    set channel [open [file join $dir whole.dat] w]
+    for {set k 0} {$k < 15000} {incr k} {
+        set time [expr {$k*0.5e-12}]
+        set rf [expr {$rf100*cos(2*acos(-1)*24.1e9*$time) + $rf300*cos(2*acos(-1)*24.3e9*$time + 0.4)
+                      + 0.05*cos(2*acos(-1)*12e9*$time)}]
+        set out [expr {0.001 + $if100*cos(2*acos(-1)*100e6*$time + 1.0) + $if300*cos(2*acos(-1)*300e6*$time)}]
+        puts $channel " $time $rf $time $out"
+    }
+    close $channel
+    return $dir
+}
+
+set known [blocks::whole_figures [whole_run whole_known 0.02 0.02 0.06 0.03]]
+case whole_gain_known     { near [dict get $known gain_db] [expr {20*log10(3.0)}] 0.01 }
+case whole_gain300_known  { near [dict get $known gain300_rel_db] [expr {20*log10(0.5)}] 0.01 }
+case whole_port_power     { near [dict get $known rf_dbm] [expr {10*log10(0.02**2/200/1e-3)}] 0.01 }
+case whole_no_second_tone {
+    expr {![dict exists [blocks::whole_figures [whole_run whole_single 0.02 0 0.06 0]] gain300_rel_db]}
+}
+case whole_missing_file   { raises { blocks::whole_figures [file join $scratch_root no_such_run] } }
 
 # ----------------------------------------------------------------------------
 # Stored code

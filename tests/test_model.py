@@ -171,6 +171,70 @@ class OutputLaw(Laws, unittest.TestCase):
                 self.assertAlmostEqual(self.compression(millivolts), expected, delta=0.01)
 
 
+# natural_spline is the value at x of the natural cubic spline through the
+# points, from its curvatures at the points
+def natural_spline(xs, ys, x):
+    count = len(xs)
+    h = [xs[i + 1] - xs[i] for i in range(count - 1)]
+    a = [0.0] * count
+    b = [1.0] + [2.0 * (h[i - 1] + h[i]) for i in range(1, count - 1)] + [1.0]
+    c = [0.0] * count
+    d = [0.0] * count
+    for i in range(1, count - 1):
+        a[i], c[i] = h[i - 1], h[i]
+        d[i] = 6.0 * ((ys[i + 1] - ys[i]) / h[i] - (ys[i] - ys[i - 1]) / h[i - 1])
+    for i in range(1, count):
+        factor = a[i] / b[i - 1]
+        b[i] -= factor * c[i - 1]
+        d[i] -= factor * d[i - 1]
+    curvature = [0.0] * count
+    for i in range(count - 1, -1, -1):
+        following = curvature[i + 1] if i + 1 < count else 0.0
+        curvature[i] = (d[i] - c[i] * following) / b[i]
+    k = max(i for i in range(count - 1) if xs[i] <= x or i == 0)
+    t = (x - xs[k]) / h[k]
+    u = 1.0 - t
+    return (u * ys[k] + t * ys[k + 1]
+            + ((u ** 3 - u) * curvature[k] + (t ** 3 - t) * curvature[k + 1]) * h[k] ** 2 / 6.0)
+
+
+class GateLaw(unittest.TestCase):
+    """Codes between points, on model_gate_law.par."""
+
+    POINTS_V = [0.30, 0.38, 0.46, 0.54, 0.62]
+    GAINS    = [0.80, 1.30, 1.50, 1.40, 1.00]
+
+    @classmethod
+    def setUpClass(cls):
+        cls.passed, cls.figures, cls.log = simulation.run("gate_law", CASES / "model_gate_law.par")
+
+    @staticmethod
+    def gate_v(code):
+        return 0.32 + 0.018 * code
+
+    def test_bench_passed(self):
+        self.assertTrue(self.passed, self.log[-2000:])
+
+    def test_gain_from_spline(self):
+        for code in (8, 12):
+            with self.subTest(code=code):
+                front = natural_spline(self.POINTS_V, self.GAINS, self.gate_v(code))
+                expected = 20.0 * math.log10(front * BUFFER_GAIN) + pole_db(100e6, BUFFER_POLE)
+                self.assertAlmostEqual(self.figures[f"gain_100_{code}"], expected, delta=0.01)
+
+    # straight laws stay straight, so these read the gate bias law alone
+    def test_offset_and_supply(self):
+        for code in (3, 8):
+            with self.subTest(code=code):
+                vg = self.gate_v(code)
+                self.assertAlmostEqual(self.figures[f"offset_mv_{code}"], 1e3 * (vg - 0.46) / 80.0, delta=1e-6)
+                self.assertAlmostEqual(self.figures[f"idd_ma_{code}"], 1e3 * (0.012 + 0.01 * (vg - 0.30)), delta=1e-6)
+
+    def test_no_floor(self):
+        self.assertEqual(self.figures["floored_3"], 0)
+        self.assertEqual(self.figures["floored_8"], 0)
+
+
 class ParameterFile(unittest.TestCase):
 
     def assertStops(self, case, message):
@@ -188,16 +252,19 @@ class ParameterFile(unittest.TestCase):
         self.assertStops("model_absent.par", "cannot read parameter file")
 
     def test_malformed_number(self):
-        self.assertStops("model_garbled.par", ":21: front_gain has malformed number '1.4x96'")
+        self.assertStops("model_garbled.par", ":24: front_gain has malformed number '1.4x96'")
 
     def test_unknown_key(self):
         self.assertStops("model_unknown_key.par", "unknown key 'buffer_offset_v'")
 
-    def test_repeated_code(self):
-        self.assertStops("model_repeat.par", "code 8 repeated")
+    def test_repeated_point(self):
+        self.assertStops("model_repeat.par", "vg_v 0.46 does not rise past 0.46")
 
     def test_key_order(self):
-        self.assertStops("model_key_order.par", "expected key front_gain, got 'front_pole_hz'")
+        self.assertStops("model_key_order.par", "expected key front_gain, got 'front_tau_s'")
+
+    def test_too_few_points(self):
+        self.assertStops("model_missing.par", "2 gate bias points, at least 3 needed")
 
     def test_missing_global(self):
         self.assertStops("model_no_buffer_gain.par", "buffer_gain missing")

@@ -27,9 +27,11 @@ SWEEP_START_DBM  = -40.0
 SWEEP_STEP_DB    = 1.0
 SWEEP_LEVELS     = 61               # up to +20 dBm
 SWEEP_BEYOND_DB  = 6.0              # sweep past the 1 dB point, for the transfer curve
+RESPONSE_HZ      = [100e6 * k for k in range(1, 21)]   # IF response, whole periods in the window
 
 RESULTS_VARIABLE = "RAKORA_TRIM_RESULTS"
 CURVE_SUFFIX     = ".curve"         # beside the results: input dBm, IF amplitude
+RESPONSE_SUFFIX  = ".response"      # beside the results: IF frequency, gain dB
 RESULT_NAMES     = ([f"gain_db_{code}" for code in range(CODES)]
                     + ["code", "gain_db", "gain300_rel_db", "offset_mv",
                        "idd_ma", "p1db_dbm", "floored"])
@@ -141,6 +143,10 @@ def write_results(path, results):
         with open(f"{path}{CURVE_SUFFIX}", "w") as stream:
             for power_dbm, amplitude_v in results["curve"]:
                 stream.write(f"{power_dbm:.3f} {amplitude_v:.6e}\n")
+    if results.get("response"):
+        with open(f"{path}{RESPONSE_SUFFIX}", "w") as stream:
+            for frequency_hz, gain_db in results["response"]:
+                stream.write(f"{frequency_hz:.6e} {gain_db:.4f}\n")
     text = results_text(results)
     if not text:
         return
@@ -287,6 +293,13 @@ async def measure(dut, results):
     # bandwidth
     gain300, _ = await tester.tone(best, SMALL_V, HIGH_HZ)
     results["gain300_rel_db"] = gain300 - gains[best]
+
+    # IF response, for the datasheet curve
+    response = []
+    for frequency_hz in RESPONSE_HZ:
+        gain, _ = await tester.tone(best, SMALL_V, frequency_hz)
+        response.append((frequency_hz, gain))
+    results["response"] = response
 
     # compression
     levels = [(dbm_of_amplitude(SMALL_V), 0.0)]

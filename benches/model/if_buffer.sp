@@ -1,76 +1,151 @@
 * ----------------------------------------------------------------------------
-* if_buffer.sp    IF buffer gain, input load and compression
+* if_buffer.sp    IF buffer gain, headroom, input load and compression
 * ----------------------------------------------------------------------------
 
-* The mixer core is a 1 kohm source a side. The bias block is the real one
-* on a supply of its own, so IIF is the current that it sinks from this
-* buffer's reference, and its other outputs run into resistors.
+* The IF buffer block bench and the model's IF buffer run share this deck.
+* Each includes it after its own source of IIF, which sinks the current
+* through Viif: the block bench from a PTAT stand-in, because the bias
+* block is no cell of the drawn buffer's configuration, and the model's run
+* from a copy of the bias block, whose sink it needs.
 
-XIFB  gp    gn    ifp   ifn   iif   vdd  0    if_buffer
-XIFL  ifp   ifn   if_load
-XWOP  ifp   0     cparasitic  c=20f
-XWON  ifn   0     cparasitic  c=20f
-Vdd   vdd   0     {vdd}
+.param ain  = 20m
+.param cmix = 85f
 
-* bias
-XBIA  bpre  bloi  bloq  iif   bdac  vdb  0    bias
-Vdb   vdb   0     {vdd}
-Rpre  bpre  0     1k
-Rloi  bloi  0     1k
-Rloq  bloq  0     1k
-Rdac  bdac  0     1k
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+
+XIFB  gp   gn   ifp  ifn  iif  vdd  0  if_buffer
+XIFL  ifp  ifn  if_load
+Vdd   vdd  0    {vdd}
+Viif  iif  iifs 0
 
 * gate current probes
-Vgp   inp   gp    0
-Vgn   inn   gn    0
+Vgp   inp  gp   0
+Vgn   inn  gn   0
 
-* mixer output
-.param ain = 20m
-Vin   sin   0     dc 0  ac 1  sin(0 {ain} 100e6)
-Ein1  a     0     sin 0   0.5
-Ein2  b     0     sin 0  -0.5
-Rsp   a     inp   1k
-Rsn   b     inn   1k
+* mixer output, about 1 kohm a side with its switch drains and route
+Vin   sin  0    dc 0  ac 1  sin(0 {ain} 100e6)
+Ein1  a    0    sin 0   0.5
+Ein2  b    0    sin 0  -0.5
+Rsp   a    inp  1k
+Rsn   b    inn  1k
+Cmp   inp  0    {cmix}
+Cmn   inn  0    {cmix}
 
-.save v(ifp) v(ifn) v(gp) v(gn) i(vdd) i(vgp) i(vgn)
+* ----------------------------------------------------------------------------
+* Saturation replicas
+* ----------------------------------------------------------------------------
+
+* Each replica copies one schematic device and is set to that device's
+* terminal voltages after the operating point, so its Vdsat also serves an
+* extracted netlist, whose devices are renumbered.
+Vrpd  rpd  0    0
+Vrpg  rpg  0    0
+Vrps  rps  0    0
+Vrnd  rnd  0    0
+Vrng  rng  0    0
+Vrns  rns  0    0
+Vrtd  rtd  0    0
+Vrtg  rtg  0    0
+Vrw   rw   0    {vdd}
+XRP   rpd  rpg  rps  rw  sg13_lv_pmos  w=300u  l=0.13u  ng=60  as=60p    ad=57p    ps=344u   pd=323u   $ XMP
+XRN   rnd  rng  rns  rw  sg13_lv_pmos  w=300u  l=0.13u  ng=60  as=60p    ad=57p    ps=344u   pd=323u   $ XMN
+XRT   rtd  rtg  rw   rw  sg13_lv_pmos  w=160u  l=0.5u   ng=40  as=32.8p  ad=30.4p  ps=192u   pd=175u   $ XMT
+
+.save v(vdd) v(ifp) v(ifn) v(gp) v(gn) v(a) v(b) v(iif) v(xifb.tail) i(vdd) i(vgp) i(vgn) i(viif)
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
 
 .control
+set noaskquit
 
 * operating point
 op
-let offset_mv = 1e3*(v(ifp) - v(ifn))
-let idd_ma    = -1e3*i(vdd)
-echo "offset_mv = $&offset_mv"
-echo "idd_ma = $&idd_ma"
+let if_level_v   = v(ifp)
+let if_tail_v    = v(xifb.tail)
+let if_idd_ma    = -1e3*i(vdd)
+let if_ibias_ua  = 1e6*i(viif)
+let if_offset_mv = 1e3*(v(ifp) - v(ifn))
+echo "if_level_v = $&if_level_v"
+echo "if_tail_v = $&if_tail_v"
+echo "if_idd_ma = $&if_idd_ma"
+echo "if_ibias_ua = $&if_ibias_ua"
+echo "if_offset_mv = $&if_offset_mv"
 
-* gain and gate load
+* saturation margins, Vsd less Vdsat
+alter vrpd dc = $&v(ifn)
+alter vrpg dc = $&v(gp)
+alter vrps dc = $&v(xifb.tail)
+alter vrnd dc = $&v(ifp)
+alter vrng dc = $&v(gn)
+alter vrns dc = $&v(xifb.tail)
+alter vrtd dc = $&v(xifb.tail)
+alter vrtg dc = $&v(iif)
+let vsd_p    = op1.v(xifb.tail) - op1.v(ifn)
+let vsd_n    = op1.v(xifb.tail) - op1.v(ifp)
+let vsd_tail = op1.v(vdd) - op1.v(xifb.tail)
+op
+let sat_p = op1.vsd_p - abs(@n.xrp.nsg13_lv_pmos[vdss])
+let sat_n = op1.vsd_n - abs(@n.xrn.nsg13_lv_pmos[vdss])
+let if_pair_sat_v = sat_p
+if sat_n < sat_p
+  let if_pair_sat_v = sat_n
+end
+let if_tail_sat_v = op1.vsd_tail - abs(@n.xrt.nsg13_lv_pmos[vdss])
+echo "if_pair_sat_v = $&if_pair_sat_v"
+echo "if_tail_sat_v = $&if_tail_sat_v"
+
+* small-signal gain and IF node
 ac lin 3 100e6 300e6
-let gain = (v(ifp) - v(ifn))/(v(gp) - v(gn))
-let gain100   = mag(gain[0])
-let gain300   = mag(gain[2])
-let cin_ff    = 1e15*0.5*(imag(i(vgp)[0]/v(gp)[0]) + imag(i(vgn)[0]/v(gn)[0]))/(2*pi*frequency[0])
-echo "gain100 = $&gain100"
-echo "gain300 = $&gain300"
-echo "cin_ff = $&cin_ff"
+let gain_gate = (v(ifp) - v(ifn))/(v(gp) - v(gn))
+let gain_thru = (v(ifp) - v(ifn))/(v(a) - v(b))
+let if_gain_db             = db(gain_gate[0])
+let if_gate_gain300_rel_db = db(gain_gate[2]) - db(gain_gate[0])
+let if_gain300_rel_db      = db(gain_thru[2]) - db(gain_thru[0])
+let node_p                 = imag(i(vgp)[0]/v(gp)[0])
+let node_n                 = imag(i(vgn)[0]/v(gn)[0])
+let if_node_ff             = 1e15*node_p/(2*pi*frequency[0])
+if node_n > node_p
+  let if_node_ff           = 1e15*node_n/(2*pi*frequency[0])
+end
+echo "if_gain_db = $&if_gain_db"
+echo "if_gate_gain300_rel_db = $&if_gate_gain300_rel_db"
+echo "if_gain300_rel_db = $&if_gain300_rel_db"
+echo "if_node_ff = $&if_node_ff"
 
 * compression
 * Each level is one 20 ns transient with the second 100 MHz period as the
 * window, gate to load.
-let level = 0
-foreach amplitude 20m 150m 300m 500m
-  alterparam ain = $amplitude
+set levels = ( 20m 60m 100m 140m 180m 220m 260m 300m 360m 420m 500m )
+setplot const
+let comp_in  = vector(11)
+let comp_out = vector(11)
+let level_index = 0
+foreach level $levels
+  alterparam ain = $level
   reset
   tran 20p 20n 0 20p
   linearize v(ifp) v(ifn) v(gp) v(gn)
-  let last     = length(time) - 2
-  let first    = last + 1 - 500
-  let tone_t   = time[first, last]
-  let tone_f   = 100e6
-  let tone_sig = v(gp)[first, last] - v(gn)[first, last]
+  let last   = length(time) - 2
+  let start  = last + 1 - 500
+  let tone_t = time[start, last]
+  let tone_f = 100e6
+  let tone_sig = v(ifp)[start, last] - v(ifn)[start, last]
   benches/tone_phasor
+  let const.comp_out[const.level_index] = tone_amp
+  let level_out = tone_amp
+  let tone_sig = v(gp)[start, last] - v(gn)[start, last]
+  benches/tone_phasor
+  let const.comp_in[const.level_index] = tone_amp
   let level_in = tone_amp
-  let tone_sig = v(ifp)[first, last] - v(ifn)[first, last]
-  benches/tone_phasor
-  echo "level $amplitude = $&level_in $&tone_amp"
+  echo "level $level = $&level_in $&level_out"
+  let const.level_index = const.level_index + 1
 end
+setplot const
+benches/compression_point
+let if_op1db_v = comp_out_1db
+echo "if_op1db_v = $&if_op1db_v"
 .endc

@@ -11,3 +11,5 @@ The Q drive starts at the peak of its cosine, which steps the Q buffer's input c
 ## 3. Fix
 
 The lo run lasts 6 ns, with the phasors over its last 1 ns (benches/model/lo.sp). The model's figures in the datasheet and the README come from the fit with that waveform.
+
+The LO drive later gained a 0.5 ns rise, which removes the step, and the lo run now lasts 4 ns (doc/notes/whole-run-window.md).
