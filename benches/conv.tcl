@@ -73,9 +73,11 @@ proc conv::run {} {
     }
 }
 
+# A trim stopped on its margin check leaves no code to simulate the whole
+# circuit at, so conv prints the trimmed code for its row and no gain.
 if {[info script] eq $::argv0} {
     if {[catch {conv::run} message]} {
         puts stderr $message
-        exit 1
+        exit [expr {[model::stopped_on_margin $::errorCode] ? 0 : 1}]
     }
 }

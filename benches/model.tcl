@@ -79,19 +79,22 @@ proc model::report_law {fit} {
 
 # A routine that stopped on its margin check alone (run.py status 3) has still
 # measured every gain and the code it found, so the bench prints them and the
-# row trim_code judges the code. Every other failure stops the bench.
+# row trim_code judges the code. stopped_on_margin prints them and is true for
+# such a stop, and false for every other failure, which stops the bench.
+proc model::stopped_on_margin {error_code} {
+    lassign $error_code kind exit results
+    if {$kind ne "TRIM" || $exit != 3} { return 0 }
+    for {set code 0} {$code < 16} {incr code} {
+        puts [format "gain_db_%d = %.4f" $code [blocks::value $results gain_db_$code]]
+    }
+    puts "code = [blocks::value $results code]"
+    return 1
+}
+
 if {[info script] eq $::argv0} {
     if {[catch {model::run} outcome]} {
         puts stderr $outcome
-        lassign $::errorCode kind exit results
-        if {$kind eq "TRIM" && $exit == 3} {
-            for {set code 0} {$code < 16} {incr code} {
-                puts [format "gain_db_%d = %.4f" $code [blocks::value $results gain_db_$code]]
-            }
-            puts "code = [blocks::value $results code]"
-            exit 0
-        }
-        exit 1
+        exit [expr {[model::stopped_on_margin $::errorCode] ? 0 : 1}]
     }
     lassign $outcome fit results
     model::report $results

@@ -50,7 +50,10 @@ signoff/rakora.toml with the two crossing corners added) and on
 benches/crossings_mixer_core.toml (the mixer core's own bench). The mixer
 core and the IF buffer are simulated from their extracted layouts, and the
 other blocks from their schematics. The mixer core has no supply pin, so it
-has no low-supply case.
+has no low-supply case. The run was recorded with commit af04a3e. The
+benches have changed since, the LO drive's 0.5 ns rise and the IF buffer
+bench's shorter compression levels (20 ns at 20 ps) among them (commit
+e0de099), and the crossings have not been run again.
 
 No block stopped working at a crossing, and no row or budget of a block was
 missed, so no row was added. The two figures closest to their limits are

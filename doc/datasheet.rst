@@ -110,13 +110,11 @@ fitted at that corner from block runs on the same views. The estimate of the
 noise figure combines .noise of the pre-amplifier and the IF buffer with the
 mixer's simulated gain, because ngspice has no periodic noise analysis.
 
-Unless a row says otherwise, the figures come from run A, `make check`
-(`signoff run` on every configuration in signoff/) on 2026-12-21. The model's
-figures (model_gain, p1db, trim_code and section 6) come from run E, the model
-bench at every corner after its LO run was lengthened, and model_gain is the
-model's gain there less the whole circuit's gain in run A. The offset and
-leakage rows are the worst of 20 fixed-seed mismatch samples at tt, at the
-stored code.
+Unless a row says otherwise, the figures come from run A, `bash .ci/run`
+(`make check`, the sign-off of every configuration in signoff/) on a clean
+clone of commit e0de099 on 2026-12-21, in which all three configurations
+gave SIGNOFF PASS. The offset and leakage rows are the worst of 20
+fixed-seed mismatch samples at tt, at the stored code.
 
 5.2 Specification rows
 ----------------------
@@ -126,36 +124,35 @@ The rows of the specification, with their limits, are listed below.
 ==========================  =======================  =====  =========  ========  ========  =========  ======
 Row                         Limit                    tt     slow_cold  slow_hot  fast_hot  View       Status
 ==========================  =======================  =====  =========  ========  ========  =========  ======
-gain_typical (dB)           at least 0 at tt         10.58                                 extracted  met
-gain (dB)                   at least -3              10.58  7.98       7.21      10.83     extracted  met
-gain_300mhz (dB)            at least -3              -0.56  -0.66      -0.60     -0.48     extracted  met
-model_gain (dB)             at most 1                0.18   0.22       0.12      0.14      model      met
-p1db, stretch (dBm)         at least -15             -21.0  -22.0      -17.7     -19.2     model      unmet
+gain_typical (dB)           at least 0 at tt         10.60                                 extracted  met
+gain (dB)                   at least -3              10.60  7.99       7.23      10.85     extracted  met
+gain_300mhz (dB)            at least -3              -0.57  -0.65      -0.60     -0.49     extracted  met
+model_gain (dB)             at most 1                0.18   0.25       0.11      0.12      model      met
+p1db, stretch (dBm)         at least -15             -21.3  -22.1      -17.7     -19.2     model      unmet
 s11 (dB)                    at most -10              -15.5  -11.7      -10.4     -12.7     extracted  met
 stability                   at least 1               1.179  1.179      1.179     1.178     schematic  met
-noise_figure, stretch (dB)  at most 12               9.3    10.4       12.1      10.0      estimate   unmet
-offset (mV)                 at most 15, 20 samples   3.18                                  extracted  met
+noise_figure, stretch (dB)  at most 12               8.99   9.80       11.77     9.86      estimate   met
+offset (mV)                 at most 15, 20 samples   3.19                                  extracted  met
 lo2_leakage (dBm)           at most -40, 20 samples  -93.5                                 extracted  met
 supply_power (mW)           at most 48 at tt         14.2                                  extracted  met
 startup (%)                 at most 5                0.00   0.00       0.00      0.00      schematic  met
 ==========================  =======================  =====  =========  ========  ========  =========  ======
 
 The gain rows are taken at the trimmed code of each corner (7, 9, 7 and 6),
-and the offset, leakage and supply rows at the stored code 7. model_gain is
-the magnitude of the model's gain less the whole circuit's, both at the
-trimmed code. S11 is taken with the LO running, on the schematic
+and the offset, leakage, supply and noise rows at the stored code 7. The
+gain is fitted over 1 to 7 ns of a 7 ns two-tone transient at 0.5 ps.
+model_gain is the magnitude of the model's gain less the whole circuit's,
+both at the trimmed code. S11 is taken with the LO running, on the schematic
 pre-amplifier loaded by the extracted mixer core, and stability is the least
 Edwards-Sinsky mu of the schematic pre-amplifier from 1 to 100 GHz. The
 startup row holds the bias reference current 10 us after a 10 us supply ramp
 against its settled value.
 
-The noise figure row is taken at the stored code 7. At the trimmed codes of
-slow_cold (9) and fast_hot (6) it is 10.1 and 10.0 dB (run C). At slow_hot
-the pre-amplifier's own noise figure is 4.1 dB against 2.9 dB at tt, which
-sets the miss. The input P1dB misses its stretch limit because the IF
-buffer's output law bends at 0.12 to 0.24 V differential, with an output
-level I R near 0.1 V a side, and because the pre-amplifier and mixer alone
-compress by 1 dB at -17.6 to -14.8 dBm (run E).
+At the trimmed codes of slow_cold (9) and fast_hot (6) the noise estimate is
+9.42 and 9.85 dB (run C). The input P1dB misses its stretch limit because
+the IF buffer's output law bends at 0.12 to 0.24 V differential, with an
+output level I R near 0.1 V a side, and because the pre-amplifier and mixer
+alone compress by 1 dB at -18 to -15 dBm.
 
 5.3 Rows of the project
 -----------------------
@@ -165,10 +162,12 @@ The project holds the rows below as well.
 =====================  =====================  =====  =========  ========  ========  ===============
 Row                    Limit                  tt     slow_cold  slow_hot  fast_hot  View
 =====================  =====================  =====  =========  ========  ========  ===============
-gain_below (dB)        at least -3            10.52  7.91       7.11      10.80     extracted
-gain_above (dB)        at least -3            10.51  7.94       7.15      10.65     extracted
-gain_stored (dB)       at least -3            10.58  7.72       7.21      10.65     extracted
+gain_below (dB)        at least -3            10.53  7.92       7.13      10.82     extracted
+gain_above (dB)        at least -3            10.52  7.95       7.16      10.66     extracted
+gain_stored (dB)       at least -3            10.60  7.73       7.23      10.66     extracted
 trim_code              3 to 12                7      9          7         6         model
+gate_step (mV)         15 to 30               21.97  15.32      24.69     29.39     model, schematic DAC
+gate_law (mV)          at most 3              0.001  0.001      0.014     0.020     model, schematic DAC
 startup_band (%)       -15 to 15              -0.8   -6.5       -4.5      3.4       schematic
 stability_common_mode  at least 1             1.179  1.179      1.179     1.178     schematic
 offset_sigma (mV)      at most 5, 20 samples  1.24                                  extracted
@@ -178,10 +177,13 @@ if_buffer_gain (dB)    at least 2             2.94   3.12       3.12      2.87  
 
 gain_below and gain_above are the whole circuit at the codes either side of
 the trimmed code, and gain_stored at the code stored from tt, each at the
-corner's own supply and temperature. startup_band holds the reference
-current 10 us after the ramp within 15 % of n UT ln(8) / R, so a core that
-stays off fails it. mixer_core_gain and if_buffer_gain belong to the drawn
-blocks' own configurations and are taken on each block alone.
+corner's own supply and temperature. gate_step is the step of the model's
+gate bias law VG = V0 + code x step, fitted to the gate bias of every code
+from the DAC's DC run, and gate_law the largest distance of a code from that
+law. startup_band holds the reference current 10 us after the ramp within
+15 % of n UT ln(8) / R, so a core that stays off fails it. mixer_core_gain
+and if_buffer_gain belong to the drawn blocks' own configurations and are
+taken on each block alone.
 
 5.4 Design figures
 ------------------
@@ -192,15 +194,16 @@ Run A also gives the design figures below, which have no row (extracted).
 Figure                                         tt     slow_cold  slow_hot  fast_hot
 =============================================  =====  =========  ========  ========
 LO swing at the switch gates (V)               0.40   0.32       0.42      0.43
-peak Vds of the LO pair (V)                    1.33   1.17       1.24      1.41
-peak Vdg of the LO pair (V)                    0.91   0.76       0.81      1.00
+peak Vds of the LO pair (V)                    1.33   1.18       1.25      1.41
+peak Vdg of the LO pair (V)                    0.91   0.77       0.81      1.00
 mean gate bias over the window (V)             0.523  0.603      0.542     0.442
 S11 with the LO off (dB)                       -15.0  -12.2      -10.8     -12.3
-pre-amplifier noise figure (dB)                2.9    2.7        4.1       3.2
+pre-amplifier noise figure (dB)                2.86   2.66       4.09      3.17
+mixer gain, collectors to IF output (dB)       -3.93  -5.57      -4.58     -4.28
 =============================================  =====  =========  ========  ========
 
 The LO and gate bias figures are taken in the conv bench at the trimmed
-code.
+code, and the last two rows in the noise bench at the stored code.
 
 6. Gate bias trim
 =================
@@ -210,50 +213,64 @@ code.
 
 The model (model/rakora.sv) takes the complex envelope of the RF port's
 differential voltage about twice the LO frequency and gives the differential
-IF voltage on the load and the supply current. For each code it holds the
-front gain (port to mixer output), a pole for the mixer output, the output
-offset and the supply current. The IF buffer adds its gain and pole, and
+IF voltage on the load and the supply current. A code sets the gate bias by
+the DAC's law VG = V0 + code x step. The front's gain (RF port to mixer
+output), the time constant of the mixer output's pole, the output offset and
+the supply current follow natural cubic splines in VG through the points
+measured at five codes, and a code whose gain the law puts under 0.01 is
+held there and flagged. The IF buffer adds its gain and pole, and
 compression comes from two Rapp laws, one on the RF envelope for the
 pre-amplifier and mixer and one on the IF buffer's output.
 
-Its parameters are fitted at each corner by the model bench
-(benches/model.tcl) from the block runs listed below. Each run lasts at most
-about 30 s, and the 16 code runs use a 5.5 ns least-squares window.
+The conv bench fits the parameters at each corner (benches/conv.tcl, with
+the fit in benches/blocks.tcl) from the block runs listed below, and no
+block run is made twice at a corner except the DC run, which the DAC's own
+bench makes as well. The same fit without the whole-circuit runs is the
+model bench (`make model`).
 
-===============  =====================================================  =======================================================================================
-Run              Blocks and stand-ins                                   Gives
-===============  =====================================================  =======================================================================================
-dc               bias and bias_dac, outputs into the stages' diodes     bias currents, VG and DAC output resistance per code
-if_buffer        if_buffer (extracted) with its own bias block          gain at 100 and 300 MHz, input capacitance, offset, current, compression at four levels
-lo               both lo_buffer cells into the mixer core (extracted)   LO waveform at the buffer outputs, three harmonics
-front (16)       preamp and mixer core (extracted), LO from the lo run  gain from the RF port to the mixer output at 100 and 300 MHz, offset, current
-compression (2)  as front, at code 8, one tone of 80 or 250 mV          compression of the pre-amplifier and mixer
-===============  =====================================================  =======================================================================================
+===============  ========================================================  ======================================================================================
+Run              Blocks and stand-ins                                      Gives
+===============  ========================================================  ======================================================================================
+dc               bias and bias_dac, outputs into the stages' diodes        bias currents, VG and DAC output resistance at every code, the gate bias law
+if_buffer        if_buffer (extracted) with a copy of the bias block       gain at 100 and 300 MHz, input capacitance, offset, current, compression at 11 levels
+lo               both lo_buffer cells into the mixer core (extracted)      LO waveform at the buffer outputs at code 8, three harmonics
+front (5)        preamp and mixer core (extracted) at codes 0, 4, 8, 12    gain from the RF port to the mixer output at 100 and 300 MHz, offset, current
+                 and 15, LO from the lo run
+compression (2)  as front, at code 8, one tone of 80 or 250 mV             compression of the pre-amplifier and mixer
+===============  ========================================================  ======================================================================================
 
-Alone on one core, the dc, if_buffer and lo runs take 6, 14 and 22 s, and
-each front run 23 s.
+The dc run is the deck of the DAC's block bench (benches/dac_block.sp
+includes benches/model/dc.sp), and the if_buffer run is the deck of the IF
+buffer's block bench with the bias block's copy in place of its PTAT
+stand-in. The model's gain at every code lies within 0.1 dB of the earlier
+fit, which took a front run at each of the sixteen codes (the gains of
+commit adacbd0 against run A). The front runs keep stand-ins for the bias output and
+the DAC, valued from the dc run, because the DAC's 77 MOS instances double
+a front run's time (doc/notes/model-front-real-blocks.md). On the machine
+of run A, alone, a front run takes about 54 CPU seconds, the lo run about
+35 and the if_buffer run about 30.
 
 6.2 Trim routine
 ----------------
 
 The trim routine (trim/routine.py) runs on the model under cocotb in Icarus
 Verilog. It drives a 1 mV tone at 100 MHz IF at each code, keeps the code
-of highest gain and measures the gain at 300 MHz and the input 1 dB
-compression point there. It fails on a missing or non-finite gain and on a
-best code below 3 or above 12. The code kept at tt is stored in
-trim/typical_code.sp, and the conv bench fails at tt when that file is stale.
+of highest gain and measures there the gain at 300 MHz, the IF response from
+100 MHz to 2 GHz and the input 1 dB compression point. It fails on a missing
+or non-finite gain and on a best code below 3 or above 12. The code kept at
+tt is stored in trim/typical_code.sp, and the conv bench fails at tt when
+that file is stale.
 
-The model's gain against code and the trimmed code at each corner (run E)
-are listed below in dB, with the transistors' gain at the trimmed code and
-its two neighbours from the conv bench of run A.
+The model's gain against code and the trimmed code at each corner (run A)
+are listed below in dB.
 
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ====
 Corner         0      1      2      3      4      5      6      7      8      9     10     11     12     13     14     15  Code
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ====
-tt          6.23   7.52   8.58   9.41  10.02  10.45  10.69  10.77  10.70  10.49  10.16   9.71   9.15   8.49   7.74   6.89     7
-slow_cold   2.55   3.74   4.80   5.72   6.49   7.11   7.58   7.91   8.11   8.20   8.16   8.03   7.80   7.47   7.07   6.58     9
-slow_hot    2.10   3.51   4.71   5.67   6.40   6.91   7.21   7.33   7.28   7.07   6.71   6.22   5.60   4.87   4.02   3.07     7
-fast_hot    6.55   8.06   9.24  10.09  10.64  10.93  10.97  10.79  10.41   9.85   9.12   8.24   7.20   6.03   4.72   3.30     6
+tt          6.25   7.53   8.58   9.42  10.04  10.45  10.69  10.77  10.71  10.50  10.17   9.72   9.17   8.51   7.76   6.91     7
+slow_cold   2.61   3.84   4.89   5.79   6.53   7.14   7.61   7.95   8.15   8.24   8.21   8.07   7.84   7.51   7.10   6.63     9
+slow_hot    2.15   3.59   4.77   5.71   6.42   6.92   7.21   7.34   7.30   7.09   6.74   6.25   5.63   4.91   4.07   3.11     7
+fast_hot    6.56   8.03   9.20  10.07  10.65  10.93  10.97  10.79  10.41   9.85   9.12   8.23   7.21   6.07   4.79   3.31     6
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ====
 
 The whole circuit at the same codes (extracted, run A) is given below in dB.
@@ -261,44 +278,43 @@ The whole circuit at the same codes (extracted, run A) is given below in dB.
 =========  ==========  ============  ==========
 Corner     code below  trimmed code  code above
 =========  ==========  ============  ==========
-tt         10.52       10.58         10.51
-slow_cold  7.91        7.98          7.94
-slow_hot   7.11        7.21          7.15
-fast_hot   10.80       10.83         10.65
+tt         10.53       10.60         10.52
+slow_cold  7.92        7.99          7.95
+slow_hot   7.13        7.23          7.16
+fast_hot   10.82       10.85         10.66
 =========  ==========  ============  ==========
 
 A whole-circuit sweep of every code at tt (run D, extracted) gives the gains
-below in dB. The model lies within 0.2 dB of it at every code, and within
-0.23 dB of every code that run D swept at the other corners. Partial sweeps of the other
-corners in the same run found best codes of 9, 7 and 6, the model's trimmed
-codes.
+below in dB. The model lies within 0.19 dB of it at every code, and
+both keep code 7.
 
 =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Code       0      1      2      3      4      5      6      7      8      9     10     11     12     13     14     15
 =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt      6.26   7.51   8.53   9.32   9.90  10.30  10.52  10.58  10.51  10.30   9.97   9.54   8.99   8.35   7.62   6.79
+tt      6.44   7.59   8.56   9.33   9.91  10.31  10.53  10.60  10.52  10.31   9.99   9.55   9.01   8.37   7.63   6.80
 =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 The model's supply current at the trimmed code is 11.8, 7.2, 11.5 and 18.0
-mA, and its offset, which carries no mismatch, is under 0.25 mV (run E).
+mA, and its offset, which carries no mismatch, is under 0.25 mV (run A).
 
 7. Typical curves
 =================
 
 Every curve below is generated by doc/plots.py (`make plots`) from the
-runs named under it.
+runs named under it. The model's curves are the trim routine's own runs of
+the model.
 
 .. figure:: figures/gain_code.png
 
-   Conversion gain against code at each corner. Lines are the model from
-   run E, crosses the whole circuit (extracted) at the trimmed code and its
-   neighbours, from run A.
+   Conversion gain against code at each corner. Lines are the model and
+   crosses the whole circuit (extracted) at the trimmed code and its
+   neighbours, both from run A.
 
 .. figure:: figures/gain_if.png
 
    Conversion gain against IF frequency at the trimmed code. Lines are the
-   model from run E, crosses the whole circuit (extracted) at 100 and 300 MHz,
-   from run A.
+   model's IF sweep by the trim routine and crosses the whole circuit
+   (extracted) at 100 and 300 MHz, both from run A.
 
 .. figure:: figures/s11.png
 
@@ -308,13 +324,15 @@ runs named under it.
 .. figure:: figures/compression.png
 
    IF output power against RF input power at tt and the trimmed code, 100
-   MHz IF. The line is the model from run E, and the crosses are the whole
-   circuit (extracted) at two single-tone levels, from run B.
+   MHz IF. The line is the trim routine's level sweep of the model from run
+   A, and the crosses are the whole circuit (extracted) at two single-tone
+   levels, from run B.
 
-The model's input P1dB at tt is -21.0 dBm (run E). The whole circuit at two
-single tone levels (run B, extracted) gives 0.50 dB of compression at -24.0
-dBm and 2.25 dB at -18.0 dBm, against 0.39 and 2.17 dB from the model at the
-same input powers.
+The model's input P1dB at tt is -21.3 dBm (run A). The whole circuit at two
+single-tone levels (run B, extracted) gives 0.49 dB of compression at -24.0
+dBm and 2.24 dB at -18.0 dBm against its small-tone gain in run A, and the
+model's level sweep in run A gives 0.46 and 2.28 dB at the same input
+powers.
 
 8. Layout
 =========
@@ -355,14 +373,11 @@ The runs that made the figures of this datasheet are listed below.
 =====  ==========================================================================
 Run    Command
 =====  ==========================================================================
-A      `make check` on 2026-12-21, the sign-off of every configuration in signoff/
+A      `time bash .ci/run` (`make check`) with an empty HOME on a clean clone of
+       commit e0de099, 2026-12-21, the sign-off of every configuration in signoff/
 B      `signoff sim signoff/rakora.toml sweep --corner tt --at arf=0.0282,0.0562
-       --at arf300=0` on 2026-12-21 (build/p1db)
+       --at arf300=0 --out build/p1db` on 2026-12-21, at commit e0de099
 C      `signoff sim signoff/rakora.toml noise --corner slow_cold --at code=9` and
-       the same at fast_hot with code 6, on 2026-12-21
-D      the whole circuit (extracted) over codes through `signoff sim ... --at
-       code=...` on 2026-12-20 and 2026-12-21, on the circuit of commit b66a6b1,
-       which later commits leave unchanged
-E      `make model` on 2026-12-21, the model bench at every corner, with the
-       6 ns LO run
+       the same at fast_hot with code 6, on 2026-12-21, at commit e0de099
+D      `make sweep CORNER=tt CODES=0,1,...,15` on 2026-12-21, at commit e0de099
 =====  ==========================================================================

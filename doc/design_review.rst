@@ -295,10 +295,13 @@ their own id, until that work lands.
      - Fixed. conv alone fits the model, from five front runs at codes
        0, 4, 8, 12 and 15 with the gain, pole, offset and current of the
        codes between them taken from a spline in the gate bias, and the
-       gate bias of every code from the DC run. The code-order fault is
-       aimed at the step of the model's gate bias law on the DAC's own
-       bench, whose rerun is one DC run. The whole-circuit and idle runs
-       were shortened under an LO drive that rises over 0.5 ns.
+       gate bias of every code from the DC run, which the DAC's own bench
+       also makes. The code-order fault is aimed at the step of the
+       model's gate bias law on that bench, whose rerun is one DC run.
+       The whole-circuit and idle runs were shortened under an LO drive
+       that rises over 0.5 ns. The clean-clone run then took 22 minutes
+       and 149 CPU minutes, 195 with 20 % of margin and four more drawn
+       blocks counted in.
      - The README's CI wall and CPU time and the time of each
        configuration, from the clean-clone run; the rows gate_step and
        trim_code.

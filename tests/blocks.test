@@ -205,3 +205,14 @@ case stored_code_missing  { raises { conv::stored_code [stored_file none.sp "* n
 case stored_code_twice    { raises { conv::stored_code [stored_file twice.sp ".param code = 7\n.param code = 8\n"] } }
 case stored_code_fraction { raises { conv::stored_code [stored_file fraction.sp ".param code = 7.5\n"] } }
 case stored_code_range    { raises { conv::stored_code [stored_file range.sp ".param code = 16\n"] } }
+
+# ----------------------------------------------------------------------------
+# Trim stopped on its margin
+# ----------------------------------------------------------------------------
+
+set stopped_results [dict create code 14]
+for {set code 0} {$code < 16} {incr code} { dict set stopped_results gain_db_$code [expr {$code/2.0}] }
+case margin_stop_reported { model::stopped_on_margin [list TRIM 3 $stopped_results] }
+case margin_stop_other    { expr {![model::stopped_on_margin [list TRIM 1 $stopped_results]]} }
+case margin_stop_not_trim { expr {![model::stopped_on_margin {CHILDSTATUS 123 1}]} }
+case margin_stop_no_code  { raises { model::stopped_on_margin [list TRIM 3 [dict remove $stopped_results code]] } }
