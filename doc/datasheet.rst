@@ -112,7 +112,7 @@ mixer's simulated gain, because ngspice has no periodic noise analysis.
 
 Unless a row says otherwise, the figures come from run A, `bash .ci/run`
 (`make check`, the sign-off of every configuration in signoff/) on a clean
-clone of commit e0de099 on 2026-12-21, in which all three configurations
+clone of commit 77f1127 on 2026-12-21, in which all three configurations
 gave SIGNOFF PASS. The offset and leakage rows are the worst of 20
 fixed-seed mismatch samples at tt, at the stored code.
 
@@ -217,8 +217,8 @@ IF voltage on the load and the supply current. A code sets the gate bias by
 the DAC's law VG = V0 + code x step. The front's gain (RF port to mixer
 output), the time constant of the mixer output's pole, the output offset and
 the supply current follow natural cubic splines in VG through the points
-measured at five codes, and a code whose gain the law puts under 0.01 is
-held there and flagged. The IF buffer adds its gain and pole, and
+measured at five codes, and a code whose gain the law puts at or under
+0.01 is held there and flagged. The IF buffer adds its gain and pole, and
 compression comes from two Rapp laws, one on the RF envelope for the
 pre-amplifier and mixer and one on the IF buffer's output.
 
@@ -243,12 +243,13 @@ The dc run is the deck of the DAC's block bench (benches/dac_block.sp
 includes benches/model/dc.sp), and the if_buffer run is the deck of the IF
 buffer's block bench with the bias block's copy in place of its PTAT
 stand-in. The model's gain at every code lies within 0.1 dB of the earlier
-fit, which took a front run at each of the sixteen codes (the gains of
-commit adacbd0 against run A). The front runs keep stand-ins for the bias output and
-the DAC, valued from the dc run, because the DAC's 77 MOS instances double
-a front run's time (doc/notes/model-front-real-blocks.md). On the machine
-of run A, alone, a front run takes about 54 CPU seconds, the lo run about
-35 and the if_buffer run about 30.
+fit, which took a front run at each of the sixteen codes (its gains in the
+README of commit adacbd0 against run A). The front runs keep stand-ins for
+the bias output and the DAC, valued from the dc run, because the DAC's 77
+MOS instances double a front run's time
+(doc/notes/model-front-real-blocks.md). Run again alone
+on the machine of run A from that run's decks, the dc, lo, if_buffer and
+front runs at tt took 13, 29, 68 and 52 CPU seconds.
 
 6.2 Trim routine
 ----------------
@@ -374,7 +375,7 @@ The runs that made the figures of this datasheet are listed below.
 Run    Command
 =====  ==========================================================================
 A      `time bash .ci/run` (`make check`) with an empty HOME on a clean clone of
-       commit e0de099, 2026-12-21, the sign-off of every configuration in signoff/
+       commit 77f1127, 2026-12-21, the sign-off of every configuration in signoff/
 B      `signoff sim signoff/rakora.toml sweep --corner tt --at arf=0.0282,0.0562
        --at arf300=0 --out build/p1db` on 2026-12-21, at commit e0de099
 C      `signoff sim signoff/rakora.toml noise --corner slow_cold --at code=9` and

@@ -430,7 +430,7 @@ module rakora (
             offset_v[k]    = spline_at(OFFSET, vg_of[k]);
             idd_a[k]       = spline_at(IDD, vg_of[k]);
             floor_flag[k]  = 1'b0;
-            if (front_gain[k] < front_floor) begin
+            if (front_gain[k] <= front_floor) begin
                 front_gain[k] = front_floor;
                 floor_flag[k] = 1'b1;
             end

@@ -10,4 +10,4 @@ The DAC's selection tree and code buffers are 77 MOS instances of the schematic,
 
 ## 3. Fix
 
-The front runs keep their stand-ins, valued from the DC run. conv therefore makes the DC run itself (benches/model/dc.sp, sixteen operating points, about 10 s), and the DAC's bench makes the same run for the gate bias law that the code-order fault moves. That DC run is the one block run made by two benches at a corner.
+The front runs keep their stand-ins, valued from the DC run. conv therefore makes the DC run itself (benches/model/dc.sp, sixteen operating points, 13 CPU seconds at tt), and the DAC's bench makes the same run for the gate bias law that the code-order fault moves. That DC run is the one block run made by two benches at a corner.
