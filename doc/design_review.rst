@@ -300,7 +300,7 @@ their own id, until that work lands.
        model's gate bias law on that bench, whose rerun is one DC run.
        The whole-circuit and idle runs were shortened under an LO drive
        that rises over 0.5 ns. The clean-clone run then took 22 minutes
-       and 148 CPU minutes, 195 with 20 % of margin and four more drawn
+       and 145 CPU minutes, 192 with 20 % of margin and four more drawn
        blocks counted in.
      - The README's CI wall and CPU time and the time of each
        configuration, from the clean-clone run; the rows gate_step and
