@@ -144,6 +144,24 @@ proc blocks::pole_response {pole frequency} {
     expr {1.0 / sqrt(1 + ($frequency/$pole)**2)}
 }
 
+# dc_gate_law fits the gate bias law to the gate bias of every code that the
+# DC run (benches/model/dc.sp) printed, and returns {zero step error}
+proc blocks::dc_gate_law {figures} {
+    set codes {}
+    set values {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend codes $code
+        lappend values [value $figures vg_$code]
+    }
+    gate_law $codes $values
+}
+
+proc blocks::print_gate_law {zero step error} {
+    puts [format "gate_zero_v = %.6f" $zero]
+    puts [format "gate_step_mv = %.4f" [expr {1e3*$step}]]
+    puts [format "gate_law_error_mv = %.4f" [expr {1e3*$error}]]
+}
+
 # ----------------------------------------------------------------------------
 # Compression laws
 # ----------------------------------------------------------------------------
@@ -497,17 +515,11 @@ proc blocks::fit {folder parameter_file} {
         dict set points $code [dict create front_gain $front_gain front_pole $front_pole \
             tau $tau offset $offset idd $idd floor $floor gain100 $gain100 \
             gain300 [dict get $front gain300] preamp [dict get $front preamp] \
-            vg [value $dc vg_$code] vg_window [value [dict get $runs $dir] vg_v]]
+            vg [value $dc vg_$code]]
     }
 
     # gate bias against code, from the DC run
-    set codes {}
-    set vgs {}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend codes $code
-        lappend vgs [value $dc vg_$code]
-    }
-    lassign [gate_law $codes $vgs] gate_zero gate_step gate_error
+    lassign [dc_gate_law $dc] gate_zero gate_step gate_error
 
     # front compression, against the small tone at the same code
     set reference [dict get $points $compression_code gain100]

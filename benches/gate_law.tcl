@@ -13,18 +13,7 @@ proc gate_law {} {
     set channel [open [file join $env(SIGNOFF_DIR) run.log] r]
     set figures [blocks::figures [read $channel]]
     close $channel
-
-    set codes {}
-    set values {}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend codes $code
-        lappend values [blocks::value $figures vg_$code]
-    }
-    lassign [blocks::gate_law $codes $values] zero step error
-
-    puts [format "gate_zero_v = %.6f" $zero]
-    puts [format "gate_step_mv = %.4f" [expr {1e3*$step}]]
-    puts [format "gate_law_error_mv = %.4f" [expr {1e3*$error}]]
+    blocks::print_gate_law {*}[blocks::dc_gate_law $figures]
 }
 
 if {[catch {gate_law} message]} {

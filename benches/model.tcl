@@ -70,12 +70,6 @@ proc model::report {results} {
     }
 }
 
-# gate bias law of the fit
-proc model::report_law {fit} {
-    puts [format "gate_zero_v = %.6f" [dict get $fit gate_zero]]
-    puts [format "gate_step_mv = %.4f" [expr {1e3*[dict get $fit gate_step]}]]
-    puts [format "gate_law_error_mv = %.4f" [expr {1e3*[dict get $fit gate_error]}]]
-}
 
 # A routine that stopped on its margin check alone (run.py status 3) has still
 # measured every gain and the code it found, so the bench prints them and the
@@ -98,5 +92,5 @@ if {[info script] eq $::argv0} {
     }
     lassign $outcome fit results
     model::report $results
-    model::report_law $fit
+    blocks::print_gate_law [dict get $fit gate_zero] [dict get $fit gate_step] [dict get $fit gate_error]
 }

@@ -74,12 +74,6 @@ module rakora (
         return (x - x) == 0.0;
     endfunction
 
-    function automatic real alpha(input real pole_hz);
-        if (pole_hz == 0.0)
-            return 1.0;
-        return 1.0 - $exp(-2.0 * PI * pole_hz * STEP * 1.0e-12);
-    endfunction
-
     // a time constant of zero is no pole
     function automatic real alpha_of_tau(input real tau_s);
         if (!finite(tau_s))
@@ -435,7 +429,7 @@ module rakora (
                 floor_flag[k] = 1'b1;
             end
         end
-        buffer_alpha = alpha(buffer_pole_hz);
+        buffer_alpha = alpha_of_tau((buffer_pole_hz == 0.0) ? 0.0 : 1.0 / (2.0 * PI * buffer_pole_hz));
     endtask
 
 endmodule

@@ -93,6 +93,17 @@ case gate_law_reversed {
 }
 
 case gate_law_too_few  { raises { blocks::gate_law {0 1} {0.37 0.39} } }
+
+# the DC run's figures, every code
+set dc_figures [dict create]
+foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} value [levels 0.37 0.022] {
+    dict set dc_figures vg_$code $value
+}
+case dc_gate_law_known {
+    lassign [blocks::dc_gate_law $dc_figures] zero step error
+    expr {[near $zero 0.37 1e-9] && [near $step 0.022 1e-9]}
+}
+case dc_gate_law_missing_code { raises { blocks::dc_gate_law [dict remove $dc_figures vg_11] } }
 case gate_law_unpaired { raises { blocks::gate_law {0 1 2} {0.37 0.39} } }
 
 # ----------------------------------------------------------------------------
