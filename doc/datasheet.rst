@@ -112,7 +112,7 @@ mixer's simulated gain, because ngspice has no periodic noise analysis.
 
 Unless a row says otherwise, the figures come from run A, `bash .ci/run`
 (`make check`, the sign-off of every configuration in signoff/) on a clean
-clone of commit b3c9e73 on 2026-12-21, in which all three configurations
+clone of commit 97cf6aa on 2026-12-21, in which all three configurations
 gave SIGNOFF PASS. The offset and leakage rows are the worst of 20
 fixed-seed mismatch samples at tt, at the stored code.
 
@@ -375,7 +375,7 @@ The runs that made the figures of this datasheet are listed below.
 Run    Command
 =====  ==========================================================================
 A      `time bash .ci/run` (`make check`) with an empty HOME on a clean clone of
-       commit b3c9e73, 2026-12-21, the sign-off of every configuration in signoff/
+       commit 97cf6aa, 2026-12-21, the sign-off of every configuration in signoff/
 B      `signoff sim signoff/rakora.toml sweep --corner tt --at arf=0.0282,0.0562
        --at arf300=0 --out build/p1db` on 2026-12-21, at commit e0de099
 C      `signoff sim signoff/rakora.toml noise --corner slow_cold --at code=9` and

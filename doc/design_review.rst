@@ -299,9 +299,9 @@ their own id, until that work lands.
        also makes. The code-order fault is aimed at the step of the
        model's gate bias law on that bench, whose rerun is one DC run.
        The whole-circuit and idle runs were shortened under an LO drive
-       that rises over 0.5 ns. The clean-clone run then took 22 minutes
-       and 145 CPU minutes, 192 with 20 % of margin and four more drawn
-       blocks counted in.
+       that rises over 0.5 ns. The clean-clone runs then took 18 to 22
+       minutes and 126 to 149 CPU minutes, at most 195 with 20 % of
+       margin and four more drawn blocks counted in.
      - The README's CI wall and CPU time and the time of each
        configuration, from the clean-clone run; the rows gate_step and
        trim_code.

@@ -30,7 +30,7 @@ The two switch quads are in series (Kodkani and Larson, Section II-A). A path fr
 
 ## 2. Results
 
-The figures in this section come from one run of the test command, `time bash .ci/run`, on a clean clone of commit b3c9e73 with an empty HOME, on 2026-12-21 on an 8-core machine (Intel Xeon at 2.0 GHz). All three configurations gave SIGNOFF PASS and the project's tests gave 137 passed and 0 failed. The datasheet, section 5, lists every row with the same run.
+The figures in this section come from one run of the test command, `time bash .ci/run`, on a clean clone of commit 97cf6aa with an empty HOME, on 2026-12-21 on an 8-core machine (Intel Xeon at 2.0 GHz). All three configurations gave SIGNOFF PASS and the project's tests gave 139 passed and 0 failed. The datasheet, section 5, lists every row with the same run.
 
 ### 2.1 Specification rows
 
@@ -54,34 +54,34 @@ Every binding row is met. The stretch row p1db is not met and stands in signoff/
 
 ### 2.2 CI time
 
-The run took 21 min 21 s of wall time and 144.8 CPU minutes of user time (0.7 of system time). Its parts are listed below.
+The run took 18 min 25 s of wall time and 126.2 CPU minutes of user time (0.6 of system time). Its parts are listed below.
 
 | part | wall time (s) | CPU time, user (s) |
 |---|---|---|
 | packages, layout and build/venv | 15 | |
-| signoff/if_buffer.toml | 65 | 273 |
-| signoff/mixer_core.toml | 56 | 224 |
-| signoff/rakora.toml | 1084 | 8120 |
-| project tests | 59 | 57 |
+| signoff/if_buffer.toml | 67 | 265 |
+| signoff/mixer_core.toml | 49 | 201 |
+| signoff/rakora.toml | 929 | 7046 |
+| project tests | 44 | 42 |
 
-The longest bench is conv, which took 876 to 888 s a corner in that run, the four corners side by side. In scratch runs on the same machine, one `signoff sim signoff/rakora.toml conv --corner C` for each corner side by side, conv took 1198, 1433, 1210 and 1220 CPU seconds at tt, slow_cold, slow_hot and fast_hot. The whole-circuit transients, 237 s each at tt and four at slow_cold, where the stored code 7 is no neighbour of the trimmed code 9, are 60 to 70 % of that. The code-order fault's rerun is four DC runs of the DAC's bench, and the faults check took 21 s.
+The longest bench is conv, which took 736 to 771 s a corner in that run, the four corners side by side. In scratch runs on the same machine, one `signoff sim signoff/rakora.toml conv --corner C` for each corner side by side, conv took 1198, 1433, 1210 and 1220 CPU seconds at tt, slow_cold, slow_hot and fast_hot. The whole-circuit transients, 237 s each at tt and four at slow_cold, where the stored code 7 is no neighbour of the trimmed code 9, are 60 to 70 % of that. The code-order fault's rerun is four DC runs of the DAC's bench, and the faults check took 17 s.
 
-The budget below takes each configuration's measured CPU time with 20 % of margin, and counts four more configurations of kind analog for the drawn blocks to come, each at the 224 CPU seconds of signoff/mixer_core.toml. The pre-amplifier's and the LO buffer's block benches took 36 CPU seconds each at tt, so a row of that length at four corners fits inside that figure.
+The budget below takes each configuration's measured CPU time with 20 % of margin, and counts four more configurations of kind analog for the drawn blocks to come, each at the 201 CPU seconds of signoff/mixer_core.toml. The pre-amplifier's and the LO buffer's block benches took 36 CPU seconds each at tt, so a row of that length at four corners fits inside that figure.
 
 | part | measured (min) | budget (min) |
 |---|---|---|
-| signoff/rakora.toml | 135.3 | 162.4 |
-| signoff/if_buffer.toml | 4.6 | 5.5 |
-| signoff/mixer_core.toml | 3.7 | 4.5 |
-| project tests, packages and layout | 1.2 | 1.4 |
-| four drawn blocks to come | | 17.9 |
-| total | 144.8 | 191.7 |
+| signoff/rakora.toml | 117.4 | 140.9 |
+| signoff/if_buffer.toml | 4.4 | 5.3 |
+| signoff/mixer_core.toml | 3.4 | 4.0 |
+| project tests, packages and layout | 1.0 | 1.2 |
+| four drawn blocks to come | | 16.1 |
+| total | 126.2 | 167.5 |
 
-On a 2-core machine the same CPU time would take near 73 minutes of wall time, inside CI's 120.
+The same machine is not steady from run to run: three earlier clean-clone runs of this design that day, with the same figures in every configuration, took 144.8 to 148.6 CPU minutes and up to 22 min 11 s, and the same budget taken from the slowest of them comes to 195 CPU minutes. On a 2-core machine that CPU time would take near 75 minutes of wall time, inside CI's 120.
 
 ### 2.3 Mismatch
 
-`make mismatch` runs idle with fixed-seed mismatch samples on the extracted view: 100 at tt, where CI runs the first 20 of the same samples, and 20 at slow_cold and at fast_hot, which no CI row samples. Its run of 2026-12-21 at commit e0de099, whose circuit and idle bench are those of b3c9e73, gave the figures below.
+`make mismatch` runs idle with fixed-seed mismatch samples on the extracted view: 100 at tt, where CI runs the first 20 of the same samples, and 20 at slow_cold and at fast_hot, which no CI row samples. Its run of 2026-12-21 at commit e0de099, whose circuit and idle bench are those of 97cf6aa, gave the figures below.
 
 | figure | tt, 100 samples | slow_cold, 20 samples | fast_hot, 20 samples | limit at tt |
 |---|---|---|---|---|
