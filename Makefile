@@ -9,7 +9,7 @@ CODES      := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 CORNER     ?= tt
 CORNERS    := tt,slow_cold,slow_hot,fast_hot
 
-.PHONY: gain check test trim model sweep bench crossings mismatch venv plots layout pictures clean
+.PHONY: gain check test trim model sweep compression lo_drive bench crossings mismatch venv plots layout pictures clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -59,6 +59,38 @@ model: layout venv
 # make sweep CORNER=slow_cold CODES=6,7,8,9
 sweep: layout
 	signoff sim signoff/rakora.toml sweep --corner $(CORNER) --at code=$(CODES) --out build/sweep/$(CORNER)
+
+# Trimmed code of each corner, as conv printed it in the last sign-off run.
+TRIMMED    ?= tt:7 slow_cold:9 slow_hot:7 fast_hot:6
+
+# Gain of each stage at the trimmed code for single tones of -40 (small),
+# -20 and -15 dBm at the port, each level from 100 ohm differential.
+LEVELS     := 4.47m,44.7m,79.5m
+
+compression: layout
+	@status=0; \
+	for pair in $(TRIMMED); do \
+	    corner=$${pair%%:*}; code=$${pair##*:}; \
+	    signoff sim signoff/rakora.toml sweep --corner $$corner --at code=$$code --at arf300=0 \
+	        --at arf=$(LEVELS) --out build/compression/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# Gain at LO drives of -3, 0 and +3 dBm at tt and slow_cold, and the LO
+# pair's peak Vds and Vdg at +3 dBm at fast_hot, at the trimmed code.
+LO_LEVELS  := 0.3166,0.4472,0.6310
+
+lo_drive: layout
+	@status=0; \
+	for pair in $(filter tt:% slow_cold:%,$(TRIMMED)); do \
+	    corner=$${pair%%:*}; code=$${pair##*:}; \
+	    signoff sim signoff/rakora.toml sweep --corner $$corner --at code=$$code \
+	        --at alo=$(LO_LEVELS) --out build/lo_drive/$$corner || status=1; \
+	done; \
+	code=$(lastword $(subst :, ,$(filter fast_hot:%,$(TRIMMED)))); \
+	signoff sim signoff/rakora.toml sweep --corner fast_hot --at code=$$code \
+	    --at alo=0.6310 --out build/lo_drive/fast_hot || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Python

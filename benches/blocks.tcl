@@ -416,6 +416,35 @@ proc blocks::whole_figures {dir} {
     return $figures
 }
 
+# stage_figures reads the collectors and IF nodes of a whole-circuit run
+# (stages.dat beside whole.dat) and returns the gain of each stage at the
+# 100 MHz tone: port to collectors, collectors to IF nodes, IF nodes to load.
+proc blocks::stage_figures {dir} {
+    variable whole_start
+    variable whole_stop
+    lassign [read_columns [file join $dir whole.dat] 2] times rf ifo
+    lassign [read_columns [file join $dir stages.dat] 2] stage_times rfc ifm
+    if {[llength $stage_times] != [llength $times]} {
+        error "$dir: stages.dat and whole.dat differ in length"
+    }
+    set rf_tones {24.1e9 24.3e9 23.9e9 23.7e9 12e9 24e9}
+    set if_tones {100e6 200e6 300e6}
+    set port       [tone_fit $times $rf  $rf_tones $whole_start $whole_stop 2]
+    set collectors [tone_fit $times $rfc $rf_tones $whole_start $whole_stop 2]
+    set nodes      [tone_fit $times $ifm $if_tones $whole_start $whole_stop 2]
+    set output     [tone_fit $times $ifo $if_tones $whole_start $whole_stop 2]
+    set amplitudes {}
+    foreach fit [list $port $collectors $nodes $output] frequency {24.1e9 24.1e9 100e6 100e6} {
+        lappend amplitudes [lindex [dict get $fit $frequency] 2]
+    }
+    lassign $amplitudes at_port at_collectors at_nodes at_output
+    return [dict create \
+        preamp_db [expr {20*log10($at_collectors/$at_port)}] \
+        mixer_db  [expr {20*log10($at_nodes/$at_collectors)}] \
+        buffer_db [expr {20*log10($at_output/$at_nodes)}] \
+        collector_v $at_collectors if_node_v $at_nodes]
+}
+
 # ----------------------------------------------------------------------------
 # Model fit
 # ----------------------------------------------------------------------------

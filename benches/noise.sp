@@ -24,6 +24,12 @@ XCODE code3 code2 code1 code0  code_pins  code={code}
 
 XIFL  ifp ifn  if_load
 
+* small differential current into the IF nodes, for the mixer's resistance
+* with the LO running
+.param iinj = 2u
+Iinj  xdut.ifmn xdut.ifmp  sin(0 {iinj} 400e6)
+.csparam iinj_a = {iinj}
+
 * ----------------------------------------------------------------------------
 * Pre-amplifier alone, from 100 ohm, with the running mixer's load
 * ----------------------------------------------------------------------------
@@ -50,8 +56,9 @@ Rmr   nmn  0    1.5k  noisy=0
 * IF buffer alone, from the mixer's output resistance
 * ----------------------------------------------------------------------------
 
-* The mixer's own noise is taken as the thermal noise of its 2-path source
-* resistance, about 1 kohm a side from the IF output pole.
+* The mixer's own noise is the thermal noise of its output resistance,
+* simulated on the whole circuit below; Rfp and Rfn take that value before
+* the IF chain's .noise, which keeps the buffer's own noise.
 XIFB  nfp nfn nop non niif vdd 0  if_buffer
 XBI   nbpre nbloi nbloq niif nbdac vdd 0  bias
 Vbpr  nbpre 0  0.9
@@ -97,15 +104,10 @@ let s_col_src = gain_sq*$kt4_ref*100
 set f_pre = $&f_pre
 set s_col_src = $&s_col_src
 
-* IF chain noise at 200 MHz, from the buffer's own source resistance
-noise v(nop, non) Vns lin 1 200e6 200e6
-let s_if = onoise_spectrum^2
-set s_if = $&s_if
-
 * mixer conversion gain, collectors to IF output
-save v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn)
+save v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn) v(xdut.ifmp) v(xdut.ifmn)
 tran 1p 6n 0 1p
-linearize v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn)
+linearize v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn) v(xdut.ifmp) v(xdut.ifmn)
 let last  = length(time) - 2
 let first = last + 1 - 5000
 let tone_t = time[first, last]
@@ -118,16 +120,36 @@ let tone_f = 200e6
 benches/tone_phasor
 let g_ci = tone_amp/vcol
 
+* mixer output resistance, the real part of the IF nodes' admittance at
+* 400 MHz, which the window holds twice; the injected sine is -j iinj
+let tone_sig = v(xdut.ifmp)[first, last] - v(xdut.ifmn)[first, last]
+let tone_f = 400e6
+benches/tone_phasor
+let inj_amp = iinj_a
+let g_diff = inj_amp*tone_im/(-(tone_re^2 + tone_im^2))
+let mixer_rout_ohm = 1/(2*g_diff)
+set g_ci = $&g_ci
+set mixer_rout_ohm = $&mixer_rout_ohm
+
+* IF chain noise at 200 MHz, from the mixer's simulated resistance
+alter rfp = $mixer_rout_ohm
+alter rfn = $mixer_rout_ohm
+noise v(nop, non) Vns lin 1 200e6 200e6
+let s_if = onoise_spectrum^2
+set s_if = $&s_if
+
 * DSB: the source noise of both sidebands reaches the IF, as the signal does
-let f_dsb = $f_pre + $s_if/(2*g_ci^2*$s_col_src)
+let f_dsb = $f_pre + $s_if/(2*$g_ci^2*$s_col_src)
 
 let rppd_noise_ratio = $rnoise_ratio
 let nf_pre_db        = 10*log10($f_pre)
-let mixer_if_gain_db = db(g_ci)
+let mixer_if_gain_db = db($g_ci)
+let mixer_rout_ohm   = $mixer_rout_ohm
 let nf_dsb_db        = 10*log10(f_dsb)
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
 echo "nf_pre_db = $&nf_pre_db"
 echo "mixer_if_gain_db = $&mixer_if_gain_db"
+echo "mixer_rout_ohm = $&mixer_rout_ohm"
 echo "nf_dsb_db = $&nf_dsb_db"
 .endc
 

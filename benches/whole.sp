@@ -24,8 +24,9 @@ Vrn2  rfsn rn1  sin(0 {arf300} 24.3e9 0 0 180)
 Rsp   rfsp rfp  50
 Rsn   rfsn rfn  50
 
-* LO, 0 dBm per differential phase from 100 ohm
-XLO   loip loin loqp loqn  lo_drive
+* LO, 0 dBm per differential phase from 100 ohm unless alo is swept
+.param alo = 0.4472
+XLO   loip loin loqp loqn  lo_drive  alo={alo}
 
 * code pins
 XCODE code3 code2 code1 code0  code_pins  code={code}
@@ -41,17 +42,23 @@ XIFL  ifp ifn  if_load
 * comes from a least-squares fit of the written waveforms (benches/whole_fit.tcl).
 * The window holds 72 LO periods, so the LO figures are taken in the deck.
 .save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xmix.gip) v(xdut.vg)
+.save v(xdut.rfcp) v(xdut.rfcn) v(xdut.ifmp) v(xdut.ifmn)
 .save v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail)
 
 .meas tran code param='code'
 
 .control
 tran 0.5p 7n 0 0.5p
-linearize v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xmix.gip) v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail) v(xdut.vg)
+linearize v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xmix.gip) v(xdut.lobip) v(xdut.lobin) v(xdut.xloi.gatep) v(xdut.xloi.gaten) v(xdut.xloi.tail) v(xdut.vg) v(xdut.rfcp) v(xdut.rfcn) v(xdut.ifmp) v(xdut.ifmn)
 
 let rf = v(rfp) - v(rfn)
 let ifo = v(ifp) - v(ifn)
 wrdata whole.dat rf ifo
+
+* collectors and IF nodes, for the gain of each stage
+let rfc = v(xdut.rfcp) - v(xdut.rfcn)
+let ifm = v(xdut.ifmp) - v(xdut.ifmn)
+wrdata stages.dat rfc ifm
 
 let last  = length(time) - 2
 let first = last + 1 - 12000

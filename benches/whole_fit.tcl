@@ -7,7 +7,8 @@
 
 source [file join [file dirname [info script]] blocks.tcl]
 
-if {[catch {blocks::whole_figures $env(SIGNOFF_DIR)} figures]} {
+if {[catch {dict merge [blocks::whole_figures $env(SIGNOFF_DIR)] \
+        [blocks::stage_figures $env(SIGNOFF_DIR)]} figures]} {
     puts stderr "whole_fit.tcl: $figures"
     exit 1
 }

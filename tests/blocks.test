@@ -195,6 +195,32 @@ case whole_no_second_tone {
 }
 case whole_missing_file   { raises { blocks::whole_figures [file join $scratch_root no_such_run] } }
 
+# stages.dat beside a whole_run: collectors at 24.1 GHz and IF nodes at
+# 100 MHz, with a third harmonic on the IF nodes as a compressed stage has
+proc stage_run {name collectors nodes {count 15000}} {
+    set dir [whole_run $name 0.02 0 0.06 0]
+    set channel [open [file join $dir stages.dat] w]
+    for {set k 0} {$k < $count} {incr k} {
+        set time [expr {$k*0.5e-12}]
+        set rfc [expr {$collectors*cos(2*acos(-1)*24.1e9*$time + 0.3) + 0.04*cos(2*acos(-1)*12e9*$time)}]
+        set ifm [expr {$nodes*sin(2*acos(-1)*100e6*$time) + 0.2*$nodes*cos(2*acos(-1)*300e6*$time)}]
+        puts $channel " $time $rfc $time $ifm"
+    }
+    close $channel
+    return $dir
+}
+
+set stages [blocks::stage_figures [stage_run stages_known 0.08 0.03]]
+case stage_preamp_known { near [dict get $stages preamp_db] [expr {20*log10(4.0)}] 0.01 }
+case stage_mixer_known  { near [dict get $stages mixer_db] [expr {20*log10(0.03/0.08)}] 0.01 }
+case stage_buffer_known { near [dict get $stages buffer_db] [expr {20*log10(2.0)}] 0.01 }
+case stage_order        {
+    set swapped [blocks::stage_figures [stage_run stages_swapped 0.03 0.08]]
+    expr {[dict get $swapped preamp_db] < [dict get $stages preamp_db]}
+}
+case stage_short_file   { raises { blocks::stage_figures [stage_run stages_short 0.08 0.03 9000] } }
+case stage_missing_file { raises { blocks::stage_figures [whole_run stages_none 0.02 0 0.06 0] } }
+
 # ----------------------------------------------------------------------------
 # Stored code
 # ----------------------------------------------------------------------------
