@@ -61,6 +61,9 @@ proc conv::run {} {
     puts "model_gain_db = $model_gain"
     puts "model_error_db = [format %.4f [expr {abs($model_gain - $gain)}]]"
     puts "model_p1db_dbm = [blocks::value $results p1db_dbm]"
+    foreach level {20 15} {
+        puts "model_compression_${level}_db = [blocks::value $results compression_${level}_db]"
+    }
     for {set each 0} {$each < 16} {incr each} {
         puts [format "model_gain_db_%d = %.4f" $each [blocks::value $results gain_db_$each]]
     }

@@ -122,7 +122,8 @@ class ResultsFile(unittest.TestCase):
     def figures(self):
         figures = {f"gain_db_{code}": 6.0 - abs(code - 8) for code in range(16)}
         figures.update(code=8, gain_db=6.0, gain300_rel_db=-0.6, offset_mv=0.1,
-                       idd_ma=13.5, p1db_dbm=-14.0, floored=0)
+                       idd_ma=13.5, p1db_dbm=-14.0, floored=0,
+                       compression_20_db=0.3, compression_15_db=0.8)
         return figures
 
     def read_text(self, text):

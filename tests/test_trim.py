@@ -90,6 +90,13 @@ class KnownAnswer(TrimCase):
         amplitude = self.SAT_V * (10.0 ** (self.ORDER / 10.0) - 1.0) ** (1.0 / (2.0 * self.ORDER))
         self.assertAlmostEqual(self.figures["p1db_dbm"], routine.dbm_of_amplitude(amplitude), delta=0.05)
 
+    def test_recorded_compression(self):
+        for level in routine.RECORD_DBM:
+            with self.subTest(level=level):
+                ratio = routine.amplitude_of_dbm(level) / self.SAT_V
+                expected = 10.0 / self.ORDER * math.log10(1.0 + ratio ** (2.0 * self.ORDER))
+                self.assertAlmostEqual(self.figures[f"compression_{-level}_db"], expected, delta=0.05)
+
     def test_offset_supply_floor(self):
         self.assertAlmostEqual(self.figures["offset_mv"], 0.1, delta=1e-6)
         self.assertAlmostEqual(self.figures["idd_ma"], 13.8, delta=1e-9)

@@ -27,6 +27,7 @@ SWEEP_START_DBM  = -40.0
 SWEEP_STEP_DB    = 1.0
 SWEEP_LEVELS     = 61               # up to +20 dBm
 SWEEP_BEYOND_DB  = 6.0              # sweep past the 1 dB point, for the transfer curve
+RECORD_DBM       = [-20, -15]       # compression recorded against the transistors
 RESPONSE_HZ      = [100e6 * k for k in range(1, 21)]   # IF response, whole periods in the window
 
 RESULTS_VARIABLE = "RAKORA_TRIM_RESULTS"
@@ -34,7 +35,8 @@ CURVE_SUFFIX     = ".curve"         # beside the results: input dBm, IF amplitud
 RESPONSE_SUFFIX  = ".response"      # beside the results: IF frequency, gain dB
 RESULT_NAMES     = ([f"gain_db_{code}" for code in range(CODES)]
                     + ["code", "gain_db", "gain300_rel_db", "offset_mv",
-                       "idd_ma", "p1db_dbm", "floored"])
+                       "idd_ma", "p1db_dbm", "floored"]
+                    + [f"compression_{-level}_db" for level in RECORD_DBM])
 
 
 class TrimError(Exception):
@@ -316,7 +318,10 @@ async def measure(dut, results):
         curve.append((power_dbm, amplitude * 10.0 ** (gain / 20.0)))
         if p1db is None:
             p1db = compression_point(levels)
-        if p1db is not None and power_dbm >= p1db + SWEEP_BEYOND_DB:
+        if power_dbm in RECORD_DBM:
+            results[f"compression_{-power_dbm:.0f}_db"] = -change
+        if (p1db is not None and power_dbm >= p1db + SWEEP_BEYOND_DB
+                and power_dbm >= max(RECORD_DBM)):
             break
     if p1db is None:
         raise TrimError(f"gain never fell by {COMPRESSION_DB} dB up to {levels[-1][0]} dBm")
