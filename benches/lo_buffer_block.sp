@@ -11,21 +11,28 @@ lo_buffer block bench, both buffers driving the drawn mixer core
 
 Vdd    vdd    0      {vdd}
 Vsense vdd    vddb   0                                   $ I buffer supply current
-Bbi    vdd    ibi    i=150u*(273.15+temper)/300.15       $ PTAT stand-in for the bias block
-Bbq    vdd    ibq    i=150u*(273.15+temper)/300.15       $ as Bbi
+
+* flat stand-in for the bias block
+* The rsil core holds IBIAS flat over temperature to about 10 % over the
+* process, which ibias_scale covers.
+.param ibias_scale = 1
+Ibi    vdd    ibi    dc {150u*ibias_scale}
+Ibq    vdd    ibq    dc {150u*ibias_scale}
 
 * ----------------------------------------------------------------------------
 * LO source
 * ----------------------------------------------------------------------------
 
-* Four 50 ohm halves, 0 dBm available per differential phase. Only the I
+* Four 50 ohm halves, lo_dbm available per differential phase. Only the I
 * phase carries the small-signal drive. Sweep flo in whole GHz with
 * signoff sim --at, so the 1 ns window holds whole periods.
-.param flo = 12g
-Vsrcp   srcp   0      dc 0  ac 0.5      sin(0 0.447 {flo} 0 0 0)
-Vsrcn   srcn   0      dc 0  ac 0.5 180  sin(0 0.447 {flo} 0 0 180)
-Vsrcqp  srcqp  0      dc 0              sin(0 0.447 {flo} 0 0 90)
-Vsrcqn  srcqn  0      dc 0              sin(0 0.447 {flo} 0 0 270)
+.param flo    = 12g
+.param lo_dbm = 0
+.param alo    = {0.447*pow(10,lo_dbm/20)}
+Vsrcp   srcp   0      dc 0  ac 0.5      sin(0 {alo} {flo} 0 0 0)
+Vsrcn   srcn   0      dc 0  ac 0.5 180  sin(0 {alo} {flo} 0 0 180)
+Vsrcqp  srcqp  0      dc 0              sin(0 {alo} {flo} 0 0 90)
+Vsrcqn  srcqn  0      dc 0              sin(0 {alo} {flo} 0 0 270)
 Rsrcp   srcp   inp    50
 Rsrcn   srcn   inn    50
 Rsrcqp  srcqp  inqp   50
