@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* bias.sp    PTAT beta-multiplier bias reference with mirrored outputs
+* bias.sp    PTAT and flat bias references with mirrored outputs
 * ----------------------------------------------------------------------------
 
 .subckt bias IPRE ILOI ILOQ IIF IDAC VDD VSS
@@ -31,13 +31,30 @@ XMS2  SU   NG   VSS  VSS  sg13_lv_nmos  w=1u    l=2u  ng=1   as=0.3p  ad=0.3p  p
 XMS3  PG   SU   NG   VSS  sg13_lv_nmos  w=2u    l=0.5u ng=1  as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u   $ kick, off with Vgs near -NG
 
 * ----------------------------------------------------------------------------
+* Flat core
+* ----------------------------------------------------------------------------
+
+* The same loop with an rsil resistor, whose +3100 ppm/K nearly cancels the
+* rise of UT, so the LO buffers' limited swing I Rp holds over temperature.
+XMF1  PGF  PGF  VDD  VDD  sg13_lv_pmos  w=160u  l=1u  ng=16  as=24p   ad=24p   ps=166u  pd=166u   $ unit, four core units at 36 uA
+XMF2  NGF  PGF  RSF  RSF  sg13_lv_pmos  w=1280u l=1u  ng=128 as=192p  ad=192p  ps=1306u pd=1306u  $ K = 8 units
+XRF1  VDD  RSF  VSS       rsil          w=0.5u  l=184u b=0                                         $ 2.6 kohm, 36 uA at tt
+XMF3  NGF  NGF  VSS  VSS  sg13_lv_nmos  w=40u   l=4u  ng=8   as=6p    ad=6p    ps=42u   pd=42u    $ long to hold DIBL error down
+XMF4  PGF  NGF  VSS  VSS  sg13_lv_nmos  w=40u   l=4u  ng=8   as=6p    ad=6p    ps=42u   pd=42u    $ matches XMF3
+
+* flat core start-up, as the PTAT core's
+XMF5  SUF  VSS  VDD  VDD  sg13_lv_pmos  w=0.15u l=20u ng=1   as=0.05p ad=0.05p ps=1u    pd=1u     $ weak pull-up, under 0.5 uA
+XMF6  SUF  NGF  VSS  VSS  sg13_lv_nmos  w=4u    l=2u  ng=2   as=0.6p  ad=0.6p  ps=5.2u  pd=5.2u   $ 1/5 of XMF3
+XMF7  PGF  SUF  NGF  VSS  sg13_lv_nmos  w=2u    l=0.5u ng=1  as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u   $ kick
+
+* ----------------------------------------------------------------------------
 * Outputs
 * ----------------------------------------------------------------------------
 
-* PMOS sources at the core unit density
+* PMOS sources at the core unit density, the LO feeds from the flat core
 XMP5  IPRE PG   VDD  VDD  sg13_lv_pmos  w=1760u l=1u  ng=176 as=264p  ad=264p  ps=1813u pd=1813u  $ 44 units, 0.44 mA
-XMP6  ILOI PG   VDD  VDD  sg13_lv_pmos  w=580u  l=1u  ng=58  as=87p   ad=87p   ps=597u  pd=597u   $ 14.5 units, 150 uA
-XMP7  ILOQ PG   VDD  VDD  sg13_lv_pmos  w=580u  l=1u  ng=58  as=87p   ad=87p   ps=597u  pd=597u   $ same as XMP6
+XMP6  ILOI PGF  VDD  VDD  sg13_lv_pmos  w=560u  l=1u  ng=56  as=84p   ad=84p   ps=577u  pd=577u   $ 3.5 flat units, 150 uA
+XMP7  ILOQ PGF  VDD  VDD  sg13_lv_pmos  w=560u  l=1u  ng=56  as=84p   ad=84p   ps=577u  pd=577u   $ same as XMP6
 XMP9  IDAC PG   VDD  VDD  sg13_lv_pmos  w=120u  l=1u  ng=12  as=18p   ad=18p   ps=124u  pd=124u   $ 3 units, 30 uA into the gate bias string
 
 * NMOS sink
