@@ -12,12 +12,10 @@ lo_buffer block bench, both buffers driving the drawn mixer core
 Vdd    vdd    0      {vdd}
 Vsense vdd    vddb   0                                   $ I buffer supply current
 
-* flat stand-in for the bias block
-* The rsil core holds IBIAS flat over temperature to about 10 % over the
-* process, which ibias_scale covers.
-.param ibias_scale = 1
-Ibi    vdd    ibi    dc {150u*ibias_scale}
-Ibq    vdd    ibq    dc {150u*ibias_scale}
+* bias block, its other outputs into the diodes of their stages
+XBIA   ipre   ibi    ibq    iif    idac   vdd    0   bias
+XDIO   ipre   dloi   dloq   iif    vdd                 bias_diodes
+Rdac   idac   0      10k
 
 * ----------------------------------------------------------------------------
 * LO source

@@ -62,7 +62,7 @@ XM4   TAIL   IBIAS  VSS    VSS  sg13_lv_nmos  w=208u l=1u     ng=104 as=31.2p ad
 * The divider puts the tail at 0.74 (VDD - Vgs), so the tail rises with the
 * supply and holds the pair's peak Vds under 1.5 V at 1.32 V, while the low
 * Vgs of the slow corner still leaves the tail mirror its headroom at 1.08 V.
-XR7   VDD    GBIAS  VSS  rppd          w=1u    l=8u    b=0   $ 2.2 kohm
+XR7   VDD    GBIAS  VSS  rppd          w=1u    l=6u    b=0   $ 1.7 kohm
 XM8   GBIAS  GBIAS  RTAIL  VSS  sg13_lv_nmos  w=3.6u l=0.13u  ng=2   as=0.5p  ad=0.5p  ps=5.4u pd=5.4u  $ pair density at 60 uA
 XR6   RTAIL  VSS    VSS  rppd          w=1u    l=26u   b=0   $ 6.8 kohm
 XC5   GBIAS  VSS    cap_cmim           w=20u   l=20u         $ 600 fF, bottom plate on VSS
