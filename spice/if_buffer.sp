@@ -1,20 +1,72 @@
 * ----------------------------------------------------------------------------
-* if_buffer.sp    PMOS differential IF buffer
+* if_buffer.sp    Degenerated PMOS IF buffer with threshold-held level
 * ----------------------------------------------------------------------------
 
 .subckt if_buffer INP INN OUTP OUTN IBIAS VDD VSS
 
-* tail mirror
-XMR   IBIAS  IBIAS  VDD   VDD  sg13_lv_pmos  w=8u    l=0.5u   ng=2   as=2.72p  ad=1.52p  ps=17.4u  pd=8.76u  $ two 4 um units, 50 uA reference
-XMT   TAIL   IBIAS  VDD   VDD  sg13_lv_pmos  w=160u  l=0.5u   ng=40  as=32.8p  ad=30.4p  ps=192u   pd=175u   $ 40 units, 1.0 mA, 0.23 V over Vdsat at slow_hot
+* ----------------------------------------------------------------------------
+* Bias mirror
+* ----------------------------------------------------------------------------
 
-* input pair
+XMR   IBIAS    IBIAS    VDD      VDD  sg13_lv_pmos  w=8u    l=0.5u   ng=2   as=3.04p  ad=1.52p  ps=17.5u  pd=8.76u   $ 50 uA reference
+XMO   ESOURCE  IBIAS    VDD      VDD  sg13_lv_pmos  w=2u    l=0.5u   ng=1   as=0.76p  ad=0.76p  ps=4.76u  pd=4.76u   $ 12.5 uA
+XMF   REF      IBIAS    VDD      VDD  sg13_lv_pmos  w=4u    l=0.5u   ng=1   as=1.52p  ad=1.52p  ps=8.76u  pd=8.76u   $ 25 uA
+
+* ----------------------------------------------------------------------------
+* Level reference
+* ----------------------------------------------------------------------------
+
+* The diode runs in weak inversion, so REF sits a PTAT margin under the PMOS
+* threshold, and the output level is held at half of REF.
+XMD   VSS      VSS      REF      VDD  sg13_lv_pmos  w=40u   l=0.5u   ng=8   as=9.5p   ad=7.6p   ps=53.8u  pd=43.0u
+XRA   REF      HALF     VSS           rppd  w=0.5u  l=30u   b=0
+XRB   HALF     VSS      VSS           rppd  w=0.5u  l=30u   b=0
+
+* ----------------------------------------------------------------------------
+* Level replica
+* ----------------------------------------------------------------------------
+
+* one twentieth of a tail, a pair side and a load
+XMTR  RSOURCE  CONTROL  VDD      VDD  sg13_lv_pmos  w=4u    l=0.5u   ng=1   as=1.52p  ad=1.52p  ps=8.76u  pd=8.76u
+XMQ   RLEVEL   VSS      RSOURCE  VDD  sg13_lv_pmos  w=15u   l=0.13u  ng=3   as=3.8p   ad=3.8p   ps=21.5u  pd=21.5u
+XRR   RLEVEL   VSS      VSS           rppd  w=0.5u  l=8.4u  b=0                                                       $ 0.5 um wide, so 0.2 um longer than the loads for the ratio
+
+* ----------------------------------------------------------------------------
+* Error amplifier
+* ----------------------------------------------------------------------------
+
+* Both NMOS loads are diodes and the output is mirrored to CONTROL, so the
+* output reaches the tail gate bias at fast_hot, where it sits near 0.6 V.
+XEA   EDIODEA  RLEVEL   ESOURCE  VDD  sg13_lv_pmos  w=8u    l=1u     ng=2   as=3.04p  ad=1.52p  ps=17.5u  pd=8.76u
+XEB   EDIODEB  HALF     ESOURCE  VDD  sg13_lv_pmos  w=8u    l=1u     ng=2   as=3.04p  ad=1.52p  ps=17.5u  pd=8.76u
+XNA   EDIODEA  EDIODEA  VSS      VSS  sg13_lv_nmos  w=2u    l=2u     ng=1   as=0.76p  ad=0.76p  ps=4.76u  pd=4.76u
+XNC   CONTROL  EDIODEA  VSS      VSS  sg13_lv_nmos  w=2u    l=2u     ng=1   as=0.76p  ad=0.76p  ps=4.76u  pd=4.76u
+XNB   EDIODEB  EDIODEB  VSS      VSS  sg13_lv_nmos  w=2u    l=2u     ng=1   as=0.76p  ad=0.76p  ps=4.76u  pd=4.76u
+XND   PDIODE   EDIODEB  VSS      VSS  sg13_lv_nmos  w=2u    l=2u     ng=1   as=0.76p  ad=0.76p  ps=4.76u  pd=4.76u
+XPD   PDIODE   PDIODE   VDD      VDD  sg13_lv_pmos  w=2u    l=2u     ng=1   as=0.76p  ad=0.76p  ps=4.76u  pd=4.76u
+XPE   CONTROL  PDIODE   VDD      VDD  sg13_lv_pmos  w=2u    l=2u     ng=1   as=0.76p  ad=0.76p  ps=4.76u  pd=4.76u
+
+* ----------------------------------------------------------------------------
+* Tails
+* ----------------------------------------------------------------------------
+
+XMTP  TAILP    CONTROL  VDD      VDD  sg13_lv_pmos  w=80u   l=0.5u   ng=20  as=17.2p  ad=15.2p  ps=100u   pd=87.6u
+XMTN  TAILN    CONTROL  VDD      VDD  sg13_lv_pmos  w=80u   l=0.5u   ng=20  as=17.2p  ad=15.2p  ps=100u   pd=87.6u
+
+* ----------------------------------------------------------------------------
+* Input pair
+* ----------------------------------------------------------------------------
+
 * The pair crosses to the outputs, so OUTP follows INP with no sign change.
-XMP   OUTN   INP    TAIL  VDD  sg13_lv_pmos  w=300u  l=0.13u  ng=60  as=60p    ad=57p    ps=344u   pd=323u   $ near 0.5 pF at the IF node, +2.9 dB at tt
-XMN   OUTP   INN    TAIL  VDD  sg13_lv_pmos  w=300u  l=0.13u  ng=60  as=60p    ad=57p    ps=344u   pd=323u   $ matches XMP
+XMP   OUTN     INP      TAILP    VDD  sg13_lv_pmos  w=300u  l=0.13u  ng=60  as=60p    ad=57p    ps=344u   pd=323u
+XMN   OUTP     INN      TAILN    VDD  sg13_lv_pmos  w=300u  l=0.13u  ng=60  as=60p    ad=57p    ps=344u   pd=323u
+XRS   TAILP    TAILN    VSS           rppd  w=4u    l=2.3u  b=0                                                       $ 160 ohm
 
-* loads
-XRLP  OUTP   VSS    VSS   rppd  w=4u  l=2.8u  b=0                                                              $ 200 ohm, 0.10 V output level
-XRLN  OUTN   VSS    VSS   rppd  w=4u  l=2.8u  b=0                                                              $ matches XRLP
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+
+XRLP  OUTP     VSS      VSS           rppd  w=10u   l=8.2u  b=0                                                       $ 220 ohm
+XRLN  OUTN     VSS      VSS           rppd  w=10u   l=8.2u  b=0
 
 .ends if_buffer

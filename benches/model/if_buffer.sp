@@ -47,13 +47,15 @@ Vrnd  rnd  0    0
 Vrng  rng  0    0
 Vrns  rns  0    0
 Vrtd  rtd  0    0
+Vrud  rud  0    0
 Vrtg  rtg  0    0
 Vrw   rw   0    {vdd}
 XRP   rpd  rpg  rps  rw  sg13_lv_pmos  w=300u  l=0.13u  ng=60  as=60p    ad=57p    ps=344u   pd=323u   $ XMP
 XRN   rnd  rng  rns  rw  sg13_lv_pmos  w=300u  l=0.13u  ng=60  as=60p    ad=57p    ps=344u   pd=323u   $ XMN
-XRT   rtd  rtg  rw   rw  sg13_lv_pmos  w=160u  l=0.5u   ng=40  as=32.8p  ad=30.4p  ps=192u   pd=175u   $ XMT
+XRT   rtd  rtg  rw   rw  sg13_lv_pmos  w=80u   l=0.5u   ng=20  as=17.2p  ad=15.2p  ps=100u   pd=87.6u  $ XMTP
+XRU   rud  rtg  rw   rw  sg13_lv_pmos  w=80u   l=0.5u   ng=20  as=17.2p  ad=15.2p  ps=100u   pd=87.6u  $ XMTN
 
-.save v(vdd) v(ifp) v(ifn) v(gp) v(gn) v(a) v(b) v(iif) v(xifb.tail) i(vdd) i(vgp) i(vgn) i(viif)
+.save v(vdd) v(ifp) v(ifn) v(gp) v(gn) v(a) v(b) v(iif) v(xifb.tailp) v(xifb.tailn) v(xifb.control) i(vdd) i(vgp) i(vgn) i(viif)
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -65,7 +67,7 @@ set noaskquit
 * operating point
 op
 let if_level_v   = v(ifp)
-let if_tail_v    = v(xifb.tail)
+let if_tail_v    = v(xifb.tailp)
 let if_idd_ma    = -1e3*i(vdd)
 let if_ibias_ua  = 1e6*i(viif)
 let if_offset_mv = 1e3*(v(ifp) - v(ifn))
@@ -78,23 +80,30 @@ echo "if_offset_mv = $&if_offset_mv"
 * saturation margins, Vsd less Vdsat
 alter vrpd dc = $&v(ifn)
 alter vrpg dc = $&v(gp)
-alter vrps dc = $&v(xifb.tail)
+alter vrps dc = $&v(xifb.tailp)
 alter vrnd dc = $&v(ifp)
 alter vrng dc = $&v(gn)
-alter vrns dc = $&v(xifb.tail)
-alter vrtd dc = $&v(xifb.tail)
-alter vrtg dc = $&v(iif)
-let vsd_p    = op1.v(xifb.tail) - op1.v(ifn)
-let vsd_n    = op1.v(xifb.tail) - op1.v(ifp)
-let vsd_tail = op1.v(vdd) - op1.v(xifb.tail)
+alter vrns dc = $&v(xifb.tailn)
+alter vrtd dc = $&v(xifb.tailp)
+alter vrud dc = $&v(xifb.tailn)
+alter vrtg dc = $&v(xifb.control)
+let vsd_p = op1.v(xifb.tailp) - op1.v(ifn)
+let vsd_n = op1.v(xifb.tailn) - op1.v(ifp)
+let vsd_t = op1.v(vdd) - op1.v(xifb.tailp)
+let vsd_u = op1.v(vdd) - op1.v(xifb.tailn)
 op
 let sat_p = op1.vsd_p - abs(@n.xrp.nsg13_lv_pmos[vdss])
 let sat_n = op1.vsd_n - abs(@n.xrn.nsg13_lv_pmos[vdss])
+let sat_t = op1.vsd_t - abs(@n.xrt.nsg13_lv_pmos[vdss])
+let sat_u = op1.vsd_u - abs(@n.xru.nsg13_lv_pmos[vdss])
 let if_pair_sat_v = sat_p
 if sat_n < sat_p
   let if_pair_sat_v = sat_n
 end
-let if_tail_sat_v = op1.vsd_tail - abs(@n.xrt.nsg13_lv_pmos[vdss])
+let if_tail_sat_v = sat_t
+if sat_u < sat_t
+  let if_tail_sat_v = sat_u
+end
 echo "if_pair_sat_v = $&if_pair_sat_v"
 echo "if_tail_sat_v = $&if_tail_sat_v"
 
