@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 
 XMR   IBIAS    IBIAS    VDD      VDD  sg13_lv_pmos  w=8u    l=0.5u   ng=2   as=3.04p  ad=1.52p  ps=17.5u  pd=8.76u   $ 50 uA reference
-XMO   ESOURCE  IBIAS    VDD      VDD  sg13_lv_pmos  w=2u    l=0.5u   ng=1   as=0.76p  ad=0.76p  ps=4.76u  pd=4.76u   $ 12.5 uA
+XMO   ESOURCE  IBIAS    VDD      VDD  sg13_lv_pmos  w=4u    l=0.5u   ng=1   as=1.52p  ad=1.52p  ps=8.76u  pd=8.76u   $ 25 uA
 XMF   REF      IBIAS    VDD      VDD  sg13_lv_pmos  w=4u    l=0.5u   ng=1   as=1.52p  ad=1.52p  ps=8.76u  pd=8.76u   $ 25 uA
 
 * ----------------------------------------------------------------------------
@@ -18,7 +18,7 @@ XMF   REF      IBIAS    VDD      VDD  sg13_lv_pmos  w=4u    l=0.5u   ng=1   as=1
 
 * The diode runs in weak inversion, so REF sits a PTAT margin under the PMOS
 * threshold, and the output level is held at half of REF.
-XMD   VSS      VSS      REF      VDD  sg13_lv_pmos  w=40u   l=0.5u   ng=8   as=9.5p   ad=7.6p   ps=53.8u  pd=43.0u
+XMD   VSS      VSS      REF      VDD  sg13_lv_pmos  w=40u   l=0.5u   ng=10  as=9.12p  ad=7.6p   ps=52.6u  pd=43.8u
 XRA   REF      HALF     VSS           rppd  w=0.5u  l=30u   b=0
 XRB   HALF     VSS      VSS           rppd  w=0.5u  l=30u   b=0
 
@@ -26,9 +26,9 @@ XRB   HALF     VSS      VSS           rppd  w=0.5u  l=30u   b=0
 * Level replica
 * ----------------------------------------------------------------------------
 
-* one twentieth of a tail, a pair side and a load
+* a twentieth of a tail and of a load, and near a twentieth of a pair side
 XMTR  RSOURCE  CONTROL  VDD      VDD  sg13_lv_pmos  w=4u    l=0.5u   ng=1   as=1.52p  ad=1.52p  ps=8.76u  pd=8.76u
-XMQ   RLEVEL   VSS      RSOURCE  VDD  sg13_lv_pmos  w=15u   l=0.13u  ng=3   as=3.8p   ad=3.8p   ps=21.5u  pd=21.5u
+XMQ   RLEVEL   VSS      RSOURCE  VDD  sg13_lv_pmos  w=16u   l=0.13u  ng=4   as=4.56p  ad=3.04p  ps=26.3u  pd=17.5u
 XRR   RLEVEL   VSS      VSS           rppd  w=0.5u  l=8.4u  b=0                                                       $ 0.5 um wide, so 0.2 um longer than the loads for the ratio
 
 * ----------------------------------------------------------------------------
@@ -43,8 +43,8 @@ XNA   EDIODEA  EDIODEA  VSS      VSS  sg13_lv_nmos  w=2u    l=2u     ng=1   as=0
 XNC   CONTROL  EDIODEA  VSS      VSS  sg13_lv_nmos  w=2u    l=2u     ng=1   as=0.76p  ad=0.76p  ps=4.76u  pd=4.76u
 XNB   EDIODEB  EDIODEB  VSS      VSS  sg13_lv_nmos  w=2u    l=2u     ng=1   as=0.76p  ad=0.76p  ps=4.76u  pd=4.76u
 XND   PDIODE   EDIODEB  VSS      VSS  sg13_lv_nmos  w=2u    l=2u     ng=1   as=0.76p  ad=0.76p  ps=4.76u  pd=4.76u
-XPD   PDIODE   PDIODE   VDD      VDD  sg13_lv_pmos  w=2u    l=2u     ng=1   as=0.76p  ad=0.76p  ps=4.76u  pd=4.76u
-XPE   CONTROL  PDIODE   VDD      VDD  sg13_lv_pmos  w=2u    l=2u     ng=1   as=0.76p  ad=0.76p  ps=4.76u  pd=4.76u
+XPD   PDIODE   PDIODE   VDD      VDD  sg13_lv_pmos  w=4u    l=2u     ng=1   as=1.52p  ad=1.52p  ps=8.76u  pd=8.76u
+XPE   CONTROL  PDIODE   VDD      VDD  sg13_lv_pmos  w=4u    l=2u     ng=1   as=1.52p  ad=1.52p  ps=8.76u  pd=8.76u
 
 * ----------------------------------------------------------------------------
 * Tails
