@@ -10,7 +10,8 @@ Pre-amplifier block testbench, drawn mixer core as the load
 * ----------------------------------------------------------------------------
 
 Vdd   vdd   0     {vdd}
-Bref  vdd   ipre  I=0.44m*(temper+273.15)/300.15    $ PTAT stand-in for the bias block
+Vddp  vdd   vddp  0                                 $ pre-amplifier current, reference included
+Bref  vddp  ipre  I=0.44m*(temper+273.15)/300.15    $ PTAT stand-in for the bias block
 Bmu   vdd   imu   I=0.44m*(temper+273.15)/300.15    $ as Bref, for the two-port copy
 Bloi  vdd   iloi  I=150u*(temper+273.15)/300.15     $ as Bref, LO buffer tails
 Bloq  vdd   iloq  I=150u*(temper+273.15)/300.15     $ as Bloi
@@ -19,7 +20,7 @@ Bloq  vdd   iloq  I=150u*(temper+273.15)/300.15     $ as Bloi
 * Pre-amplifier into the mixer core
 * ----------------------------------------------------------------------------
 
-X1    rfp   rfn   rfcp  rfcn  ipre  vdd  0  preamp
+X1    rfp   rfn   rfcp  rfcn  ipre  vddp 0  preamp
 
 * RF, one tone on the 200 MHz grid of a 5 ns window, from 100 ohm
 .param arf = 5m
@@ -90,6 +91,8 @@ echo "ic_ref_ma = $&ic_ref"
 echo "v_ipre = $&v_ipre"
 echo "vce_dc = $&vce_dc"
 echo "mirror_ratio = $&ratio"
+let i_block   = 1e3 * i(vddp)
+echo "current_ma = $&i_block"
 
 * mu of both modes from the unloaded copy
 sp dec 40 1g 100g
@@ -177,10 +180,33 @@ let ph_high  = ph(j(tone_re + j(tone_im)))
 let tank_on  = 22.6 + 3.2*ph_low/(ph_low - ph_high)
 echo "tank_center_lo_on_ghz = $&tank_on"
 
-* Swing is taken from the linear gain at -15 dBm into 100 ohm (79.5 mV peak
-* differential at the pins), so it overstates the compressed swing.
-let swing    = 0.5 * av * 0.0795
-let vce_peak = op1.vce_dc + swing
+* gain at -15 dBm into 100 ohm, 79.5 mV peak differential at the pins
+set gain_small = $&gain
+alterparam arf = 79.5m
+reset
+save v(rfp) v(rfn) v(rfcp) v(rfcn) v(x1.ep) v(x1.en)
+tran 1p 7n 0 1p
+linearize v(rfp) v(rfn) v(rfcp) v(rfcn) v(x1.ep) v(x1.en)
+let last     = length(time) - 2
+let first    = last + 1 - 5000
+let tone_t   = time[first, last]
+let tone_f   = 24.2e9
+let tone_sig = v(rfp)[first, last] - v(rfn)[first, last]
+benches/tone_phasor
+let vin_amp  = tone_amp
+let tone_sig = v(rfcp)[first, last] - v(rfcn)[first, last]
+benches/tone_phasor
+let gain_large     = db(tone_amp/vin_amp)
+let compression_db = $gain_small - gain_large
+let vce_p    = vecmax(v(rfcp)[first, last] - v(x1.ep)[first, last])
+let vce_n    = vecmax(v(rfcn)[first, last] - v(x1.en)[first, last])
+let vce_peak = vce_p
+if vce_n > vce_p
+  let vce_peak = vce_n
+end
+let swing    = 0.5*tone_amp
+echo "gain_15dbm_db = $&gain_large"
+echo "compression_db = $&compression_db"
 echo "swing_side_v = $&swing"
 echo "vce_peak_v = $&vce_peak"
 .endc
