@@ -4,4 +4,4 @@
 
 * Written by trim/run.py, the trim routine on the model at tt ('make trim').
 * Do not edit.
-.param code = 7
+.param code = 6
