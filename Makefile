@@ -61,7 +61,7 @@ sweep: layout
 	signoff sim signoff/rakora.toml sweep --corner $(CORNER) --at code=$(CODES) --out build/sweep/$(CORNER)
 
 # Trimmed code of each corner, as conv printed it in the last sign-off run.
-TRIMMED    ?= tt:7 slow_cold:9 slow_hot:7 fast_hot:6
+TRIMMED    ?= tt:6 slow_cold:7 slow_hot:7 fast_hot:6
 
 # Gain of each stage at the trimmed code for single tones of -40 (small),
 # -20 and -15 dBm at the port, each level from 100 ohm differential.
@@ -107,7 +107,7 @@ $(VENV_PYTHON):
 	$(or $(PYTHON_EXE),python3) -m venv build/venv
 	$(VENV_PYTHON) -m pip install -q cocotb==$(COCOTB)
 
-# datasheet curves, from the run of 'make check' and the P1dB check in build/p1db
+# datasheet curves, from the run of 'make check' and the tt run of 'make compression'
 MATPLOTLIB := 3.11.2
 PLOT_STAMP := build/venv/matplotlib.stamp
 

@@ -39,7 +39,7 @@ Cifn  IFN  0    0.3p
 * bias outputs, each into the diode of the stage that it biases
 .subckt bias_diodes IPRE ILOI ILOQ IIF VDD
 XQ1   IPRE  IPRE  QE   0    npn13G2       Nx=1                                                   $ pre-amplifier reference diode
-XRE   QE    0     0         rppd          w=4u   l=0.64u  b=0                                      $ 59 ohm ballast, as in the pre-amplifier
+XRE   QE    0     0         rppd          w=12u  l=0.5u   b=0                                      $ 17 ohm ballast, as in the pre-amplifier
 XNI   ILOI  ILOI  0    0    sg13_lv_nmos  w=16u  l=1u     ng=8  as=2.4p ad=2.4p ps=20u  pd=20u   $ LO buffer tail diode
 XNQ   ILOQ  ILOQ  0    0    sg13_lv_nmos  w=16u  l=1u     ng=8  as=2.4p ad=2.4p ps=20u  pd=20u   $ LO buffer tail diode
 XPF   IIF   IIF   VDD  VDD  sg13_lv_pmos  w=4u   l=0.5u   ng=1  as=1.1p ad=1.1p ps=8.6u pd=8.6u  $ IF buffer tail diode

@@ -248,43 +248,54 @@ their own id, until that work lands.
        collectors at -15 dBm. The stage compressions then add to 1.0 to
        1.1 dB, so P1dB sits at -15 dBm with no margin.
      - serious
-     - The pre-amplifier's gain floor is to come from each corner's own
-       noise run with the mixer's simulated output resistance, and the
-       compression at -15 dBm is budgeted by stage (0.2, 0.3 and 0.2 dB).
-       Not built yet.
-     - The stage compression runs and the noise bench's mixer
-       resistance, when built.
+     - Fixed. The noise bench injects a small current at the IF nodes of
+       the running whole circuit and takes the mixer's output resistance,
+       190 to 255 ohm a side, for the estimate in place of 1 kohm. The
+       pre-amplifier was brought to about 11.3 to 12.1 dB at every corner,
+       the LO swing to near 0.6 V and the IF buffer's range to 0.27 V, so
+       the stages compress by 0.69 dB in sum at -15 dBm at tt.
+     - noise.mixer_rout_ohm and the noise_figure row (at most 10.6 dB);
+       `make compression` at every corner; the p1db row (-13.3 to -13.8
+       dBm, model).
    * - DR19
      - An IF output level I R_L that follows absolute temperature cannot
        give a 0.25 V 1 dB point at slow_cold. Held 0.1 V under the PMOS
        threshold at fast_hot, it falls to 0.12 V at slow_cold, where a fully
        steered tail gives 0.195 V.
      - serious
-     - The output level is to follow the PMOS threshold, for example
-       through a PMOS replica. Not built yet.
-     - The IF buffer block bench, with the slow_cold 1 dB point and the
-       fast_hot saturation margin in one run, when built.
+     - Fixed. A loop in the IF buffer holds the output level of a
+       replica at half the Vsg of a weak-inversion PMOS diode with its gate
+       at VSS, so the level follows |Vtp| (0.249 V at slow_cold, 0.226 V at
+       fast_hot), and an rppd between split tails degenerates the pair.
+     - The IF buffer's configuration: if_buffer_compression (at least
+       0.25 V, 0.274 V at fast_hot the least), if_buffer_gain (-1 to
+       +1 dB), if_buffer_level_loop (at least 45 degrees), with the
+       saturation margins in the same runs.
    * - DR20
      - The LO pair's stress limit bounds the drain swing near 0.7 V at
        +3 dBm of LO, and a PTAT swing gives only 0.35 to 0.38 V at the
        switch gates at slow_cold. +3 dBm of LO at fast_hot already gives
        1.52 V of peak Vds.
      - serious
-     - The limited LO swing is to be held flat over temperature, near
-       0.6 V at the gates, with peak Vds and Vdg at most 1.5 V at fast_hot
-       and +3 dBm. Not built yet.
-     - The LO drive runs at tt, slow_cold and fast_hot, when built.
+     - Fixed. A second reference core with an rsil resistor feeds the LO
+       buffers a current that is flat over temperature, and a wider,
+       neutralised pair with a tail that follows the supply gives near
+       0.6 V at the gates. The pair still does not limit
+       (doc/notes/lo_buffer-no-limiting.md).
+     - The rows lo_stress_vds and lo_stress_vdg (1.471 and 1.105 V at
+       fast_hot and +3 dBm); `make lo_drive`; the startup_flat row.
    * - DR21
      - A wire of 20 um in the base or emitter path adds about 20 pH, a
        quarter of the 0.08 nH degeneration, so the worst S11 point
        (-10.4 dB at slow_hot) would reach -9.7 dB with one such wire and
        -8.7 dB with two.
      - serious
-     - Every wire in those paths is to be counted at both coil ends, the
-       S11 margin raised to 1 dB before the pre-amplifier is drawn, and
-       sparam run with the estimates at 0.5 and 1.5 times. Not built yet.
-     - sparam on the extracted pre-amplifier with the wire estimates,
-       when built.
+     - The S11 margin was raised before drawing, to -12.2 dB at the worst
+       corner. Every wire in the base and emitter paths is to be counted at
+       both coil ends, and sparam run with the estimates at 0.5 and 1.5
+       times, when the pre-amplifier is drawn. Not built yet.
+     - The s11 row on the schematic pre-amplifier; sparam on the
+       extracted pre-amplifier with the wire estimates, when built.
    * - DR22
      - CI took 360 CPU minutes on one machine, 180 of them in 240 model
        block runs: 20 a corner in the model bench, the same 20 in conv,
@@ -310,20 +321,22 @@ their own id, until that work lands.
        device's drain peak Vdg exceeds Vds by 2 A_g - V_GS, about 0.14 V
        with a matched input.
      - minor
-     - Peak Vds and Vdg are both to be held at +3 dBm at fast_hot from the
-       LO source's 100 ohm. Not built yet.
-     - The LO drive run at fast_hot, when built. conv and idle already
-       print both peaks at 0 dBm.
+     - Fixed. Both peaks are held at +3 dBm at fast_hot from the LO
+       source's 100 ohm, on the LO buffer's bench into the mixer core and
+       fed from the bias block.
+     - The rows lo_stress_vds and lo_stress_vdg.
    * - DR24
      - Compression read between -20 and -15 dBm alone reads 2.5 dB at tt
        against 4.0 dB referred to the small tone.
      - minor
-     - Each stage's compression is to be referred to a small-tone run at
-       the same corner and code. Not built yet.
-     - The stage compression runs, when built.
+     - Fixed. Each stage's compression is referred to a -40 dBm tone at
+       the same corner and code, from the collectors and IF nodes of the
+       same whole-circuit runs.
+     - `make compression` (benches/whole.sp and blocks::stage_figures,
+       with its known-answer tests).
    * - DR25
      - The noise estimate was said to leave out the IF buffer's own noise.
      - wrong
-     - None needed. The noise bench already takes the IF buffer's .noise
-       from the mixer's source resistance (s_if in benches/noise.sp).
+     - None needed. The noise bench takes the IF buffer's .noise from the
+       mixer's simulated output resistance (s_if in benches/noise.sp).
      - noise.nf_dsb_db at every corner.

@@ -187,7 +187,7 @@ def compression(signoff, check, out):
 def main(arguments):
     parser = argparse.ArgumentParser(description="Datasheet curves")
     parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "rakora")
-    parser.add_argument("--check", type=Path, default=ROOT / "build" / "p1db")
+    parser.add_argument("--check", type=Path, default=ROOT / "build" / "compression" / "tt")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "figures")
     options = parser.parse_args(arguments)
     options.out.mkdir(parents=True, exist_ok=True)
