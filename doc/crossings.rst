@@ -47,21 +47,22 @@ corner names. The cases are listed below.
 Every figure below comes from one run of `make crossings` on 2026-12-21,
 which runs `signoff sim` on benches/crossings.toml (the block benches of
 signoff/rakora.toml with the two crossing corners added) and on
-benches/crossings_mixer_core.toml (the mixer core's own bench). The mixer
-core and the IF buffer are simulated from their extracted layouts, and the
-other blocks from their schematics. The mixer core has no supply pin, so it
-has no low-supply case. The run was recorded with commit af04a3e. The
-benches have changed since, the LO drive's 0.5 ns rise and the IF buffer
-bench's shorter compression levels (20 ns at 20 ps) among them (commit
-e0de099), and the crossings have not been run again.
+benches/crossings_mixer_core.toml (the mixer core's own bench), in a working
+tree holding the circuit and benches of commit 2a8747c. The mixer core and
+the IF buffer are simulated from their extracted layouts, and the other
+blocks from their schematics. The mixer core has no supply pin, so it has no
+low-supply case. The LO buffer's bench runs at +3 dBm of LO, the level of
+its stress rows.
 
-No block stopped working at a crossing, and no row or budget of a block was
-missed, so no row was added. The two figures closest to their limits are
-the pre-amplifier's S11 with the LO off at slow_cold_bcs (-10.4 dB) and the
-LO at the switch gates in the LO buffer bench at slow_cold_bcs (0.300 V).
-The latter bench feeds the buffer tail from a PTAT stand-in, which does not
-rise as the bcs rppd of the real bias reference lowers its resistance, so
-it reads low there.
+One case misses a row. At slow_cold_bcs the LO pair's peak Vds at +3 dBm of
+LO reaches 1.557 V against the 1.5 V that the rows lo_stress_vds and
+lo_stress_vdg hold at fast_hot. There the rsil core gives the LO buffers 38 %
+more current than at slow_cold, because its resistor is at bcs, while the
+slow transistors and the 1.08 V supply put the tail lowest. A tail divider
+of 1.3 kohm in place of 1.7 kohm gave 1.542 V (scratch run), so the case
+stands in signoff/pending. No other block stopped working or missed a row or
+budget. The IF buffer's 1 dB point is closest to its limit at fast_hot at
+1.08 V (0.252 V against 0.25 V).
 
 2. Pre-amplifier
 ================
@@ -79,52 +80,56 @@ drawn mixer core driven by the two LO buffers. Its figures are listed below.
      - fast_hot_wcs
      - fast_hot, 1.08 V
    * - collector current a side (mA)
-     - 2.66
-     - 2.73
-     - 4.19
-     - 4.37
+     - 2.72
+     - 2.72
+     - 4.34
+     - 4.42
    * - mirror ratio
-     - 7.95
-     - 8.04
-     - 8.10
-     - 8.05
+     - 8.12
+     - 8.00
+     - 8.36
+     - 8.13
    * - gain at 24.1 GHz, LO on (dB)
-     - 13.2
-     - 15.6
-     - 11.6
-     - 14.2
-   * - tank centre, LO on (GHz)
-     - 23.6
-     - 24.7
-     - 23.6
-     - 24.5
+     - 11.7
+     - 11.7
+     - 11.1
+     - 11.4
+   * - compression at -15 dBm (dB)
+     - 0.04
+     - 0.02
+     - 0.01
+     - -0.00
+   * - S11 at 24 GHz, LO on (dB)
+     - -16.5
+     - -18.6
+     - -16.4
+     - -21.1
    * - worst S11 22 to 26 GHz, LO off (dB)
-     - -13.1
-     - -10.4
+     - -12.5
      - -11.7
-     - -12.9
+     - -12.5
+     - -12.4
    * - least mu, differential
-     - 1.179
-     - 1.178
-     - 1.179
-     - 1.178
+     - 1.217
+     - 1.215
+     - 1.217
+     - 1.215
    * - least mu, common mode
-     - 1.179
-     - 1.178
-     - 1.179
-     - 1.178
+     - 1.215
+     - 1.214
+     - 1.216
+     - 1.214
    * - peak Vce at -15 dBm (V)
-     - 1.24
-     - 1.30
-     - 1.43
-     - 1.25
+     - 1.20
+     - 1.22
+     - 1.42
+     - 1.20
 
 3. LO buffer
 ============
 
-The LO buffer bench (benches/lo_buffer_block.sp) runs both buffers into the
-drawn mixer core. The budget asks for at least 0.3 V at the switch gates,
-at least 0.15 V on the tail and at most 1.5 V of pair stress.
+The LO buffer bench (benches/lo_buffer_block.sp) drives both buffers into
+the drawn mixer core from the bias block, at +3 dBm of LO.
 
 .. list-table::
    :header-rows: 1
@@ -136,69 +141,46 @@ at least 0.15 V on the tail and at most 1.5 V of pair stress.
      - fast_hot_wcs
      - fast_hot, 1.08 V
    * - tank centre (GHz)
-     - 11.89
-     - 12.19
-     - 11.85
-     - 12.13
-   * - drain swing (V)
-     - 0.405
-     - 0.340
-     - 0.539
-     - 0.433
-   * - switch gate swing (V)
-     - 0.365
-     - 0.300
-     - 0.485
-     - 0.382
-   * - pair peak Vds (V)
-     - 1.21
-     - 1.19
-     - 1.43
-     - 1.20
-   * - pair peak Vdg (V)
-     - 0.77
-     - 0.72
-     - 1.07
-     - 0.81
-   * - least tail voltage (V)
-     - 0.210
-     - 0.183
-     - 0.372
-     - 0.279
+     - 11.83
+     - 12.16
+     - 11.83
+     - 12.15
+   * - tank band (GHz)
+     - 2.23
+     - 2.71
+     - 2.61
+     - 3.06
+   * - swing at the switch gates (V)
+     - 0.605
+     - 0.685
+     - 0.605
+     - 0.587
+   * - peak Vds of the pair (V)
+     - 1.353
+     - 1.557
+     - 1.354
+     - 1.348
+   * - peak Vdg of the pair (V)
+     - 0.998
+     - 1.088
+     - 1.070
+     - 1.008
+   * - least tail Vds (V)
+     - 0.362
+     - 0.303
+     - 0.635
+     - 0.409
+   * - buffer current (mA)
+     - 1.54
+     - 2.07
+     - 1.98
+     - 2.30
 
-4. Mixer core
-=============
-
-The mixer core bench (benches/mixer_core_block.sp) holds the row
-mixer_core_gain of the core's own configuration, at least -9 dB.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - figure
-     - slow_cold
-     - slow_cold_bcs
-     - fast_hot_wcs
-   * - conversion gain, collectors to IF (dB)
-     - -7.76
-     - -8.14
-     - -7.13
-   * - 300 MHz gain less 100 MHz gain (dB)
-     - -0.04
-     - -0.05
-     - -0.04
-   * - LO at the switch gates (V)
-     - 0.294
-     - 0.290
-     - 0.472
-
-5. IF buffer
+4. IF buffer
 ============
 
-The IF buffer bench (benches/if_buffer_block.sp) holds the row
-if_buffer_gain of the buffer's own configuration, at least 2 dB, and the
-output level must stay under 0.15 V.
+The IF buffer bench (benches/if_buffer_block.sp) drives the extracted
+buffer from 1 kohm a side into the IF load.
 
 .. list-table::
    :header-rows: 1
@@ -210,42 +192,46 @@ output level must stay under 0.15 V.
      - fast_hot_wcs
      - fast_hot, 1.08 V
    * - gain into the load (dB)
-     - 3.12
-     - 2.99
-     - 2.94
-     - 2.74
+     - 0.77
+     - 0.77
+     - -0.67
+     - -0.79
+   * - 1 dB point, peak differential (V)
+     - 0.403
+     - 0.414
+     - 0.263
+     - 0.252
    * - output level (V)
-     - 0.075
-     - 0.076
-     - 0.126
-     - 0.126
+     - 0.249
+     - 0.250
+     - 0.222
+     - 0.212
    * - pair saturation margin (V)
-     - 0.42
-     - 0.42
-     - 0.15
-     - 0.14
+     - 0.279
+     - 0.282
+     - 0.080
+     - 0.069
    * - tail saturation margin (V)
-     - 0.29
-     - 0.26
-     - 0.57
-     - 0.32
-   * - IF node (fF)
-     - 462
-     - 461
-     - 471
-     - 469
-   * - output at 1 dB compression (V peak)
-     - 0.093
-     - 0.099
-     - 0.155
-     - 0.161
+     - 0.122
+     - 0.084
+     - 0.478
+     - 0.229
+   * - level loop phase margin (degrees)
+     - 66.1
+     - 70.1
+     - 68.1
+     - 77.1
+   * - current (mA)
+     - 2.22
+     - 2.70
+     - 2.00
+     - 2.33
 
-6. Gate bias DAC
-================
+5. Gate bias DAC and bias reference
+===================================
 
-The DAC bench (benches/dac_block.sp) feeds the DAC from the real bias
-reference. The budget asks for a step of 15 to 30 mV and a top tap at least
-0.2 V below VDD.
+The DAC bench (benches/dac_block.sp) and the bias bench
+(benches/bias_block.sp) give the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -256,43 +242,26 @@ reference. The budget asks for a step of 15 to 30 mV and a top tap at least
      - slow_cold_bcs
      - fast_hot_wcs
      - fast_hot, 1.08 V
-   * - string current (uA)
-     - 19.7
-     - 24.5
-     - 36.1
-     - 41.7
-   * - replica, code 0 (V)
+   * - step of the gate bias law (mV)
+     - 15.32
+     - 15.99
+     - 28.49
+     - 27.38
+   * - largest distance from the law (mV)
+     - 0.0005
+     - 0.0006
+     - 0.0244
+     - 0.0131
+   * - VG at code 0 (V)
      - 0.466
      - 0.472
      - 0.257
      - 0.264
-   * - step (mV)
-     - 15.3
-     - 16.0
-     - 28.5
-     - 27.4
-   * - VG at code 7 (V)
-     - 0.573
-     - 0.584
-     - 0.457
-     - 0.455
-   * - top tap below VDD (V)
-     - 0.384
-     - 0.368
-     - 0.635
-     - 0.406
-   * - largest VG source resistance (kohm)
-     - 53
-     - 53
-     - 14
-     - 12
-
-7. Bias reference
-=================
-
-The bias bench (benches/bias_block.sp) loads each output with the diode of
-the stage that it biases. The start-up rows ask for an error of at most
-5 % and a current within 15 % of n UT ln(K) / R.
+   * - VG at code 15 (V)
+     - 0.696
+     - 0.712
+     - 0.685
+     - 0.674
 
 .. list-table::
    :header-rows: 1
@@ -303,17 +272,12 @@ the stage that it biases. The start-up rows ask for an error of at most
      - slow_cold_bcs
      - fast_hot_wcs
      - fast_hot, 1.08 V
-   * - core current (uA)
+   * - reference current (uA)
      - 6.06
      - 7.71
      - 10.23
      - 12.63
-   * - start-up error (%)
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-   * - current against n UT ln(K) / R (%)
+   * - against n UT ln(8) / R (%)
      - -6.5
      - -2.6
      - -0.3
@@ -322,14 +286,50 @@ the stage that it biases. The start-up rows ask for an error of at most
      - 274
      - 344
      - 524
-     - 599
+     - 600
+   * - ILOI, flat core (uA)
+     - 119.1
+     - 164.7
+     - 137.4
+     - 171.2
+   * - IIF (uA)
+     - 32.3
+     - 40.6
+     - 60.8
+     - 70.7
    * - IDAC (uA)
      - 19.7
      - 24.5
      - 36.1
      - 41.7
-   * - IPRE at VDD - 0.16 V against 0.6 V (%)
-     - -6.1
-     - -6.3
-     - -6.4
-     - -5.3
+
+6. Mixer core
+=============
+
+The mixer core bench (benches/mixer_core_block.sp, signoff/mixer_core.toml)
+gives the figures below. Its LO comes from stand-in buffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - slow_cold
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - gain, collectors to IF nodes (dB)
+     - -7.76
+     - -8.14
+     - -7.13
+   * - gain at 300 MHz less 100 MHz (dB)
+     - -0.045
+     - -0.052
+     - -0.036
+   * - LO swing at the gates (V)
+     - 0.294
+     - 0.290
+     - 0.472
+   * - gate bias (V)
+     - 0.632
+     - 0.613
+     - 0.519

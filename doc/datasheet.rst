@@ -15,10 +15,14 @@ double-balanced subharmonic mixer of eight sg13_lv NMOS switches in two
 quads in series, driven by four LO phases at 12 GHz. A path from RF to IF
 conducts only while its I and Q switches both conduct, so the mixer converts
 at twice the LO frequency and the LO itself stays out of the RF band. A PMOS
-IF buffer drives a 2 kohm differential load. A 4-bit DAC sets the switch gate
-bias as a replica of the switch threshold plus a PTAT step per code, and a
-PTAT reference biases every block. The macro runs from one 1.2 V supply and
-has no clock or on-chip logic.
+IF buffer with degenerated split tails drives a 2 kohm differential load,
+and a local loop holds its output level at half a PMOS threshold reference,
+so the output range follows the PMOS threshold magnitude. A 4-bit DAC sets the switch gate bias as a
+replica of the switch threshold plus a PTAT step per code. A PTAT reference
+biases the pre-amplifier, the DAC and the IF buffer, and a second core with
+an rsil resistor gives the LO buffers a current that is flat over
+temperature, so their limited swing holds near 0.6 V. The macro runs from
+one 1.2 V supply and has no clock or on-chip logic.
 
 The gate bias code is trimmed per part. A test program sweeps the 16 codes
 on a real-number model of the macro whose parameters come from block
@@ -108,11 +112,12 @@ mixer core and IF buffer from their extracted layouts (capacitance only) and
 the other blocks from their schematics. "Model" is the real-number model,
 fitted at that corner from block runs on the same views. The estimate of the
 noise figure combines .noise of the pre-amplifier and the IF buffer with the
-mixer's simulated gain, because ngspice has no periodic noise analysis.
+mixer's simulated gain and output resistance, because ngspice has no
+periodic noise analysis.
 
 Unless a row says otherwise, the figures come from run A, `bash .ci/run`
 (`make check`, the sign-off of every configuration in signoff/) on a clean
-clone of commit 97cf6aa on 2026-12-21, in which all three configurations
+clone of commit 2a8747c on 2026-12-21, in which all three configurations
 gave SIGNOFF PASS. The offset and leakage rows are the worst of 20
 fixed-seed mismatch samples at tt, at the stored code.
 
@@ -124,22 +129,22 @@ The rows of the specification, with their limits, are listed below.
 ==========================  =======================  =====  =========  ========  ========  =========  ======
 Row                         Limit                    tt     slow_cold  slow_hot  fast_hot  View       Status
 ==========================  =======================  =====  =========  ========  ========  =========  ======
-gain_typical (dB)           at least 0 at tt         10.60                                 extracted  met
-gain (dB)                   at least -3              10.60  7.99       7.23      10.85     extracted  met
-gain_300mhz (dB)            at least -3              -0.57  -0.65      -0.60     -0.49     extracted  met
-model_gain (dB)             at most 1                0.18   0.25       0.11      0.12      model      met
-p1db, stretch (dBm)         at least -15             -21.3  -22.1      -17.7     -19.2     model      unmet
-s11 (dB)                    at most -10              -15.5  -11.7      -10.4     -12.7     extracted  met
-stability                   at least 1               1.179  1.179      1.179     1.178     schematic  met
-noise_figure, stretch (dB)  at most 12               8.99   9.80       11.77     9.86      estimate   met
-offset (mV)                 at most 15, 20 samples   3.19                                  extracted  met
-lo2_leakage (dBm)           at most -40, 20 samples  -93.5                                 extracted  met
-supply_power (mW)           at most 48 at tt         14.2                                  extracted  met
+gain_typical (dB)           at least 0 at tt         7.19                                  extracted  met
+gain (dB)                   at least -3              7.19   8.14       5.23      4.93      extracted  met
+gain_300mhz (dB)            at least -3              -0.36  -0.44      -0.46     -0.29     extracted  met
+model_gain (dB)             at most 1                0.13   0.10       0.07      0.14      model      met
+p1db, stretch (dBm)         at least -15             -13.5  -13.8      -13.3     -13.5     model      met
+s11 (dB)                    at most -10              -15.1  -12.8      -12.2     -13.2     extracted  met
+stability                   at least 1               1.215  1.216      1.216     1.214     schematic  met
+noise_figure, stretch (dB)  at most 12               7.82   7.03       10.55     9.46      estimate   met
+offset (mV)                 at most 15, 20 samples   2.24                                  extracted  met
+lo2_leakage (dBm)           at most -40, 20 samples  -73.8                                 extracted  met
+supply_power (mW)           at most 48 at tt         17.3                                  extracted  met
 startup (%)                 at most 5                0.00   0.00       0.00      0.00      schematic  met
 ==========================  =======================  =====  =========  ========  ========  =========  ======
 
-The gain rows are taken at the trimmed code of each corner (7, 9, 7 and 6),
-and the offset, leakage, supply and noise rows at the stored code 7. The
+The gain rows are taken at the trimmed code of each corner (6, 7, 7 and 6),
+and the offset, leakage, supply and noise rows at the stored code 6. The
 gain is fitted over 1 to 7 ns of a 7 ns two-tone transient at 0.5 ps.
 model_gain is the magnitude of the model's gain less the whole circuit's,
 both at the trimmed code. S11 is taken with the LO running, on the schematic
@@ -148,32 +153,36 @@ Edwards-Sinsky mu of the schematic pre-amplifier from 1 to 100 GHz. The
 startup row holds the bias reference current 10 us after a 10 us supply ramp
 against its settled value.
 
-At the trimmed codes of slow_cold (9) and fast_hot (6) the noise estimate is
-9.42 and 9.85 dB (run C). The input P1dB misses its stretch limit because
-the IF buffer's output law bends at 0.12 to 0.24 V differential, with an
-output level I R near 0.1 V a side, and because the pre-amplifier and mixer
-alone compress by 1 dB at -18 to -15 dBm.
+Both stretch rows are met at every corner. The gain is shared out for range
+rather than for size: about 11.3 to 12.1 dB in the pre-amplifier, -4.4 to
+-6.2 dB in the mixer and -0.5 to +1.0 dB in the IF buffer (section 5.5), so
+the macro gives 4.9 to 8.1 dB.
 
 5.3 Rows of the project
 -----------------------
 
 The project holds the rows below as well.
 
-=====================  =====================  =====  =========  ========  ========  ===============
-Row                    Limit                  tt     slow_cold  slow_hot  fast_hot  View
-=====================  =====================  =====  =========  ========  ========  ===============
-gain_below (dB)        at least -3            10.53  7.92       7.13      10.82     extracted
-gain_above (dB)        at least -3            10.52  7.95       7.16      10.66     extracted
-gain_stored (dB)       at least -3            10.60  7.73       7.23      10.66     extracted
-trim_code              3 to 12                7      9          7         6         model
-gate_step (mV)         15 to 30               21.97  15.32      24.69     29.39     model, schematic DAC
-gate_law (mV)          at most 3              0.001  0.001      0.014     0.020     model, schematic DAC
-startup_band (%)       -15 to 15              -0.8   -6.5       -4.5      3.4       schematic
-stability_common_mode  at least 1             1.179  1.179      1.179     1.178     schematic
-offset_sigma (mV)      at most 5, 20 samples  1.24                                  extracted
-mixer_core_gain (dB)   at least -9            -7.11  -7.76      -6.87     -7.15     extracted block
-if_buffer_gain (dB)    at least 2             2.94   3.12       3.12      2.87      extracted block
-=====================  =====================  =====  =========  ========  ========  ===============
+======================  =====================  =====  =========  ========  ========  ===============
+Row                     Limit                  tt     slow_cold  slow_hot  fast_hot  View
+======================  =====================  =====  =========  ========  ========  ===============
+gain_below (dB)         at least -3            7.17   8.13       5.21      4.94      extracted
+gain_above (dB)         at least -3            7.16   8.11       5.16      4.79      extracted
+gain_stored (dB)        at least -3            7.19   8.13       5.21      4.93      extracted
+trim_code               3 to 12                6      7          7         6         model
+gate_step (mV)          15 to 30               21.97  15.32      24.70     29.39     model, schematic DAC
+gate_law (mV)           at most 3              0.001  0.001      0.014     0.020     model, schematic DAC
+startup_band (%)        -15 to 15              -0.8   -6.5       -4.5      3.4       schematic
+startup_flat (%)        at most 5              0.00   0.00       0.00      0.00      schematic
+lo_stress_vds (V)       at most 1.5                                        1.471     schematic LO buffer
+lo_stress_vdg (V)       at most 1.5                                        1.105     schematic LO buffer
+stability_common_mode   at least 1             1.215  1.216      1.216     1.214     schematic
+offset_sigma (mV)       at most 5, 20 samples  0.91                                  extracted
+mixer_core_gain (dB)    at least -9            -7.11  -7.76      -6.87     -7.15     extracted block
+if_buffer_gain (dB)     -1 to 1                0.14   0.77       -0.19     -0.62     extracted block
+if_buffer_compression   at least 0.25 V        0.353  0.403      0.335     0.274     extracted block
+if_buffer_level_loop    at least 45 degrees    67.9   66.1       80.3      71.1      extracted block
+======================  =====================  =====  =========  ========  ========  ===============
 
 gain_below and gain_above are the whole circuit at the codes either side of
 the trimmed code, and gain_stored at the code stored from tt, each at the
@@ -181,9 +190,18 @@ corner's own supply and temperature. gate_step is the step of the model's
 gate bias law VG = V0 + code x step, fitted to the gate bias of every code
 from the DAC's DC run, and gate_law the largest distance of a code from that
 law. startup_band holds the reference current 10 us after the ramp within
-15 % of n UT ln(8) / R, so a core that stays off fails it. mixer_core_gain
-and if_buffer_gain belong to the drawn blocks' own configurations and are
-taken on each block alone.
+15 % of n UT ln(8) / R, so a core that stays off fails it, and startup_flat
+holds the flat core's current against a copy held conducting. The LO stress
+rows are taken at +3 dBm of LO from 100 ohm at fast_hot alone, the corner
+of the highest supply and the fastest devices, on the LO buffer's bench into
+the extracted mixer core and fed from the bias block. At the crossing of
+slow transistors with bcs passives, which no sign-off corner names, the
+peak Vds reaches 1.557 V (doc/crossings.rst), and that case stands in
+signoff/pending. The last four rows
+belong to the drawn blocks' own configurations and are taken on each block
+alone; if_buffer_compression is the peak differential output at 1 dB of
+compression, and if_buffer_level_loop the phase margin of the IF buffer's
+level loop.
 
 5.4 Design figures
 ------------------
@@ -193,17 +211,95 @@ Run A also gives the design figures below, which have no row (extracted).
 =============================================  =====  =========  ========  ========
 Figure                                         tt     slow_cold  slow_hot  fast_hot
 =============================================  =====  =========  ========  ========
-LO swing at the switch gates (V)               0.40   0.32       0.42      0.43
-peak Vds of the LO pair (V)                    1.33   1.18       1.25      1.41
-peak Vdg of the LO pair (V)                    0.91   0.77       0.81      1.00
-mean gate bias over the window (V)             0.523  0.603      0.542     0.442
-S11 with the LO off (dB)                       -15.0  -12.2      -10.8     -12.3
-pre-amplifier noise figure (dB)                2.86   2.66       4.09      3.17
-mixer gain, collectors to IF output (dB)       -3.93  -5.57      -4.58     -4.28
+LO swing at the switch gates (V)               0.59   0.58       0.53      0.54
+peak Vds of the LO pair (V)                    1.38   1.34       1.25      1.32
+peak Vdg of the LO pair (V)                    0.94   0.89       0.86      0.91
+mean gate bias over the window (V)             0.501  0.572      0.542     0.442
+S11 with the LO off (dB)                       -14.5  -11.7      -11.4     -12.7
+pre-amplifier noise figure (dB)                2.63   2.39       3.58      2.94
+mixer gain, collectors to IF output (dB)       -4.98  -4.00      -6.36     -6.90
+mixer output resistance, a side (ohm)          193    196        216       196
 =============================================  =====  =========  ========  ========
 
 The LO and gate bias figures are taken in the conv bench at the trimmed
-code, and the last two rows in the noise bench at the stored code.
+code, and the last three rows in the noise bench at the stored code. The
+noise bench injects 2 uA at 400 MHz into the IF nodes of the running whole
+circuit and takes the real part of their admittance as the mixer's output
+resistance, whose thermal noise stands for the mixer's own noise.
+
+5.5 Stage gain and compression
+------------------------------
+
+The gain of each stage at the trimmed code is listed below in dB, for a
+-40 dBm tone and at -15 dBm available from 100 ohm, with each stage's
+compression at -15 dBm against the -40 dBm tone at the same corner and code
+(run B, extracted).
+
+=========  ======  =====  ======  =====  ===========  ============  ============  ============
+Corner     preamp  mixer  buffer  total  total at      preamp        mixer         buffer
+           -40     -40    -40     -40    -15 dBm       compression   compression   compression
+=========  ======  =====  ======  =====  ===========  ============  ============  ============
+tt         12.10   -5.01  0.27    7.22   6.53         0.01          0.53          0.12
+slow_cold  11.96   -4.46  0.88    8.15   7.49         0.07          0.48          0.09
+slow_hot   11.34   -5.83  -0.04   5.24   4.65         0.02          0.49          0.08
+fast_hot   11.76   -6.24  -0.49   4.96   4.18         -0.01         0.59          0.18
+=========  ======  =====  ======  =====  ===========  ============  ============  ============
+
+At -20 dBm the totals compress by 0.22, 0.20, 0.19 and 0.24 dB. The mixer
+takes most of the compression, 0.48 to 0.59 dB against the 0.3 dB that its
+share of the budget allows, and stands in signoff/pending. The model's level
+sweep at the trimmed code (run A) gives 0.21 and 0.70 dB at -20 and -15 dBm
+at tt and 0.25 and 0.77 dB at slow_cold, within 0.1 dB of the transistors.
+Note that the model's levels are the power at the port, which reads 0.5 to
+0.9 dB under the available power of these runs because the input is not an
+exact match. The landed design before this redesign compressed by 4.1 dB at
+-15 dBm at tt, 2.4 dB of it in the IF buffer (doc/notes/stretch-measurements-landed.md).
+
+5.6 Gain against LO drive
+-------------------------
+
+The gain at the trimmed code against the LO drive per differential phase,
+from 100 ohm, is listed below in dB with the swing at the switch gates
+(run C, extracted).
+
+=========  ======  =====  ======  ===================
+Corner     -3 dBm  0 dBm  +3 dBm  gate swing (V)
+=========  ======  =====  ======  ===================
+tt         6.42    7.19   7.54    0.48, 0.59, 0.66
+slow_cold  7.65    8.14   8.26    0.50, 0.58, 0.61
+=========  ======  =====  ======  ===================
+
+The gain moves by -0.77 and +0.35 dB at tt and by -0.49 and +0.12 dB at
+slow_cold. At +3 dBm at fast_hot the LO pair's peak Vds is 1.471 V and its
+peak Vdg 1.106 V, with 0.64 V at the switch gates, inside the 1.5 V that the
+rows lo_stress_vds and lo_stress_vdg hold.
+
+5.7 Absolute maximum RF input
+-----------------------------
+
+A strong reflection or the transmitter's own leakage can drive the RF port
+far past the compression point. The overdrive bench drives a tone burst of
+2.5 ns at fast_hot, where the supply and the collector swing are highest, and
+takes each device's peak against the kit model's limits (run D, extracted,
+code 6).
+
+===============  =====================  ===============  ===============  ======================  ===============
+Available (dBm)  pre-amplifier Vce (V)  LO pair Vds (V)  LO pair Vdg (V)  switch gate-source (V)  gain after (dB)
+===============  =====================  ===============  ===============  ======================  ===============
+-10              1.572                  1.324            0.921            1.19                    -0.003
+-9               1.606                  1.325            0.922            1.22                    -0.006
+-8               1.643                  1.326            0.923            1.25                    -0.006
+-5               1.762                  1.333            0.928            1.34                    -0.017
+0                1.990                  1.352            0.946            1.55                    -0.024
+===============  =====================  ===============  ===============  ======================  ===============
+
+The pre-amplifier's collector sets the limit: its peak Vce passes the
+model's vce_max of 1.6 V between -10 and -9 dBm. The absolute maximum RF
+input is therefore -10 dBm available from 100 ohm. The switch gate-source
+column is an upper bound, from each gate to the lowest terminal of its quad.
+The last column is the gain 1 to 5 ns after the burst against a run with
+the small tone alone, so the gain is back within 0.03 dB 1 ns after a 0 dBm
+burst.
 
 6. Gate bias trim
 =================
@@ -242,14 +338,9 @@ compression (2)  as front, at code 8, one tone of 80 or 250 mV             compr
 The dc run is the deck of the DAC's block bench (benches/dac_block.sp
 includes benches/model/dc.sp), and the if_buffer run is the deck of the IF
 buffer's block bench with the bias block's copy in place of its PTAT
-stand-in. The model's gain at every code lies within 0.1 dB of the earlier
-fit, which took a front run at each of the sixteen codes (its gains in the
-README of commit adacbd0 against run A). The front runs keep stand-ins for
-the bias output and the DAC, valued from the dc run, because the DAC's 77
-MOS instances double a front run's time
-(doc/notes/model-front-real-blocks.md). Run again alone
-on the machine of run A from that run's decks, the dc, lo, if_buffer and
-front runs at tt took 13, 29, 68 and 52 CPU seconds.
+stand-in. The front runs keep stand-ins for the bias output and the DAC,
+valued from the dc run, because the DAC's 77 MOS instances double a front
+run's time (doc/notes/model-front-real-blocks.md).
 
 6.2 Trim routine
 ----------------
@@ -268,10 +359,10 @@ are listed below in dB.
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ====
 Corner         0      1      2      3      4      5      6      7      8      9     10     11     12     13     14     15  Code
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ====
-tt          6.25   7.53   8.58   9.42  10.04  10.45  10.69  10.77  10.71  10.50  10.17   9.72   9.17   8.51   7.76   6.91     7
-slow_cold   2.61   3.84   4.89   5.79   6.53   7.14   7.61   7.95   8.15   8.24   8.21   8.07   7.84   7.51   7.10   6.63     9
-slow_hot    2.15   3.59   4.77   5.71   6.42   6.92   7.21   7.34   7.30   7.09   6.74   6.25   5.63   4.91   4.07   3.11     7
-fast_hot    6.56   8.03   9.20  10.07  10.65  10.93  10.97  10.79  10.41   9.85   9.12   8.23   7.21   6.07   4.79   3.31     6
+tt          5.79   6.22   6.60   6.92   7.14   7.27   7.32   7.30   7.21   7.08   6.90   6.67   6.38   6.04   5.65   5.22     6
+slow_cold   7.24   7.49   7.72   7.91   8.07   8.17   8.22   8.24   8.23   8.19   8.12   8.03   7.91   7.76   7.59   7.40     7
+slow_hot    2.20   3.04   3.77   4.36   4.81   5.10   5.26   5.30   5.26   5.12   4.91   4.62   4.25   3.80   3.28   2.69     7
+fast_hot    2.40   3.24   3.94   4.50   4.87   5.05   5.06   4.94   4.68   4.32   3.85   3.28   2.61   1.82   0.92  -0.10     6
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ====
 
 The whole circuit at the same codes (extracted, run A) is given below in dB.
@@ -279,24 +370,18 @@ The whole circuit at the same codes (extracted, run A) is given below in dB.
 =========  ==========  ============  ==========
 Corner     code below  trimmed code  code above
 =========  ==========  ============  ==========
-tt         10.53       10.60         10.52
-slow_cold  7.92        7.99          7.95
-slow_hot   7.13        7.23          7.16
-fast_hot   10.82       10.85         10.66
+tt         7.17        7.19          7.16
+slow_cold  8.13        8.14          8.11
+slow_hot   5.21        5.23          5.16
+fast_hot   4.94        4.93          4.79
 =========  ==========  ============  ==========
 
-A whole-circuit sweep of every code at tt (run D, extracted) gives the gains
-below in dB. The model lies within 0.19 dB of it at every code, and
-both keep code 7.
+No whole-circuit sweep of every code was run on this design. The sweep of
+the earlier design (its datasheet at commit 5421660) kept the same code as
+its model.
 
-=====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-Code       0      1      2      3      4      5      6      7      8      9     10     11     12     13     14     15
-=====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt      6.44   7.59   8.56   9.33   9.91  10.31  10.53  10.60  10.52  10.31   9.99   9.55   9.01   8.37   7.63   6.80
-=====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-
-The model's supply current at the trimmed code is 11.8, 7.2, 11.5 and 18.0
-mA, and its offset, which carries no mismatch, is under 0.25 mV (run A).
+The model's supply current at the trimmed code is 14.4, 10.3, 13.2 and 19.4
+mA, and its offset, which carries no mismatch, is under 0.34 mV (run A).
 
 7. Typical curves
 =================
@@ -326,14 +411,11 @@ the model.
 
    IF output power against RF input power at tt and the trimmed code, 100
    MHz IF. The line is the trim routine's level sweep of the model from run
-   A, and the crosses are the whole circuit (extracted) at two single-tone
+   A, and the crosses are the whole circuit (extracted) at three single-tone
    levels, from run B.
 
-The model's input P1dB at tt is -21.3 dBm (run A). The whole circuit at two
-single-tone levels (run B, extracted) gives 0.49 dB of compression at -24.0
-dBm and 2.24 dB at -18.0 dBm against its small-tone gain in run A, and the
-model's level sweep in run A gives 0.46 and 2.28 dB at the same input
-powers.
+The model's input P1dB at tt is -13.5 dBm (run A), against -21.3 dBm for
+the design before the redesign.
 
 8. Layout
 =========
@@ -344,14 +426,15 @@ an LVS match and a capacitance-only extraction in their own configurations
 (signoff/mixer_core.toml and signoff/if_buffer.toml). The pictures are
 generated from the layouts by layout/picture.py.
 
-The sizes and wiring capacitances below come from signoff's extraction in
-run A.
+The sizes and wiring capacitances below come from the layouts and
+signoff's extraction in run A. The wiring capacitance is the sum of every
+extracted capacitor of the block.
 
 ==========  ============  ===========  ==========================
 Block       Size (um)     Area (um2)   Wiring capacitance (fF)
 ==========  ============  ===========  ==========================
 mixer_core  100.0 x 79.6  7953         189
-if_buffer   74.5 x 24.4   1814         400
+if_buffer   99.1 x 63.6   6301         611
 ==========  ============  ===========  ==========================
 
 .. figure:: figures/mixer_core.png
@@ -363,7 +446,9 @@ if_buffer   74.5 x 24.4   1814         400
 .. figure:: figures/if_buffer.png
 
    IF buffer. The pair is split into halves in the order P N N P with a
-   dummy at each end, with the tail mirror's reference between its halves.
+   dummy at each end. The split tails sit left and right of the axis in the
+   row above, the loads below the pair, and the level loop (threshold
+   reference, replica and error amplifier) in a row above the tails.
 
 
 9. Runs
@@ -375,13 +460,15 @@ The runs that made the figures of this datasheet are listed below.
 Run    Command
 =====  ==========================================================================
 A      `time bash .ci/run` (`make check`) with an empty HOME on a clean clone of
-       commit 97cf6aa, 2026-12-21, the sign-off of every configuration in signoff/
-B      `signoff sim signoff/rakora.toml sweep --corner tt --at arf=0.0282,0.0562
-       --at arf300=0 --out build/p1db` on 2026-12-21, at commit e0de099
-C      `signoff sim signoff/rakora.toml noise --corner slow_cold --at code=9` and
-       the same at fast_hot with code 6, on 2026-12-21, at commit e0de099
-D      `make sweep CORNER=tt CODES=0,1,...,15` on 2026-12-21, at commit e0de099
+       commit 2a8747c, 2026-12-21, the sign-off of every configuration in signoff/
+B      `make compression` (the sweep bench at the trimmed code of each corner,
+       single tones of -40, -20 and -15 dBm), 2026-12-21, on commit 32c5b4d
+C      `make lo_drive` (the sweep bench at -3, 0 and +3 dBm of LO at tt and
+       slow_cold, and +3 dBm at fast_hot), 2026-12-21, on commit 32c5b4d
+D      `signoff sim signoff/rakora.toml overdrive --corner fast_hot --at code=6
+       --at abig=0.1414,0.1587,0.1781,0.2515,0.4472`, 2026-12-21, on commit
+       32c5b4d
 =====  ==========================================================================
 
-The circuit and the benches of runs B, C and D are unchanged at the commit
-of run A.
+Runs B, C and D were made in a working tree holding the circuit and the
+benches of commit 32c5b4d, which are unchanged at the commit of run A.

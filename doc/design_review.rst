@@ -265,7 +265,7 @@ their own id, until that work lands.
      - serious
      - Fixed. A loop in the IF buffer holds the output level of a
        replica at half the Vsg of a weak-inversion PMOS diode with its gate
-       at VSS, so the level follows |Vtp| (0.249 V at slow_cold, 0.226 V at
+       at VSS, so the level follows the PMOS threshold (0.249 V at slow_cold, 0.226 V at
        fast_hot), and an rppd between split tails degenerates the pair.
      - The IF buffer's configuration: if_buffer_compression (at least
        0.25 V, 0.274 V at fast_hot the least), if_buffer_gain (-1 to
@@ -281,7 +281,9 @@ their own id, until that work lands.
        buffers a current that is flat over temperature, and a wider,
        neutralised pair with a tail that follows the supply gives near
        0.6 V at the gates. The pair still does not limit
-       (doc/notes/lo_buffer-no-limiting.md).
+       (doc/notes/lo_buffer-no-limiting.md), and at the crossing of slow
+       transistors with bcs passives the peak Vds at +3 dBm reaches
+       1.557 V, which stands in signoff/pending.
      - The rows lo_stress_vds and lo_stress_vdg (1.471 and 1.105 V at
        fast_hot and +3 dBm); `make lo_drive`; the startup_flat row.
    * - DR21

@@ -1,6 +1,6 @@
 # Rakora
 
-Rakora is a 24 GHz zero-IF downconverter hard macro for automotive FMCW radar receivers on IHP SG13G2. A pseudo-differential npn13G2 pre-amplifier drives a passive double-balanced subharmonic mixer of eight sg13_lv NMOS switches. Two LO buffers drive the switch gates with four phases at 12 GHz, so the mixer converts at twice the LO frequency and the LO sits away from the RF band. A PMOS IF buffer drives the 2 kohm differential load. A 4-bit DAC sets the switch gate bias as a replica of the switch threshold plus a PTAT step per code, and a PTAT reference biases every block. The macro runs from one 1.2 V supply (1.08 to 1.32 V) over -40 to 105 C and has no clock or on-chip logic.
+Rakora is a 24 GHz zero-IF downconverter hard macro for automotive FMCW radar receivers on IHP SG13G2. A pseudo-differential npn13G2 pre-amplifier drives a passive double-balanced subharmonic mixer of eight sg13_lv NMOS switches. Two LO buffers drive the switch gates with four phases at 12 GHz, so the mixer converts at twice the LO frequency and the LO sits away from the RF band. A PMOS IF buffer with degenerated split tails drives the 2 kohm differential load, its output level held at half a PMOS threshold reference by a local loop. A 4-bit DAC sets the switch gate bias as a replica of the switch threshold plus a PTAT step per code. A PTAT reference biases the pre-amplifier, the DAC and the IF buffer, and a second reference core with an rsil resistor gives the LO buffers a current that is flat over temperature. The macro runs from one 1.2 V supply (1.08 to 1.32 V) over -40 to 105 C and has no clock or on-chip logic.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices (spice/). The mixer core and the IF buffer are also drawn in Magic from the kit's generators (layout/), and every whole-circuit figure simulates them from their extracted layout. The coils are the only lumped models (models/coil.sp), with a Q of 15 at 24 GHz and 12 at 12 GHz. The gate bias code is trimmed on a real-number SystemVerilog model (model/rakora.sv) by a test-program routine on cocotb (trim/), and the transistors are then checked at the trimmed code and its neighbours.
 
@@ -30,70 +30,64 @@ The two switch quads are in series (Kodkani and Larson, Section II-A). A path fr
 
 ## 2. Results
 
-The figures in this section come from one run of the test command, `time bash .ci/run`, on a clean clone of commit 97cf6aa with an empty HOME, on 2026-12-21 on an 8-core machine (Intel Xeon at 2.0 GHz). All three configurations gave SIGNOFF PASS and the project's tests gave 139 passed and 0 failed. The datasheet, section 5, lists every row with the same run.
+The figures in this section come from one run of the test command, `time bash .ci/run`, on a clean clone of commit 2a8747c with an empty HOME, on 2026-12-21 on an 8-core machine (AMD EPYC). All three configurations gave SIGNOFF PASS and the project's tests gave 146 passed and 0 failed. The datasheet, section 5, lists every row with the same run.
 
 ### 2.1 Specification rows
 
-The specification's rows are listed below, at the trimmed code of each corner (7, 9, 7 and 6) for the gain rows and at the stored code 7 for the others. "Extracted" is the whole circuit with the mixer core and IF buffer from their extracted layouts and the other blocks from their schematics.
+The specification's rows are listed below, at the trimmed code of each corner (6, 7, 7 and 6) for the gain rows and at the stored code 6 for the others. "Extracted" is the whole circuit with the mixer core and IF buffer from their extracted layouts and the other blocks from their schematics.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | view |
 |---|---|---|---|---|---|---|
-| gain_typical, gain (dB) | at least 0 at tt, -3 at every corner | 10.60 | 7.99 | 7.23 | 10.85 | extracted |
-| gain_300mhz (dB) | at least -3 | -0.57 | -0.65 | -0.60 | -0.49 | extracted |
-| model_gain (dB) | at most 1 | 0.18 | 0.25 | 0.11 | 0.12 | model against extracted |
-| s11 (dB) | at most -10 | -15.5 | -11.7 | -10.4 | -12.7 | schematic pre-amplifier, extracted core, LO on |
-| stability | at least 1 | 1.179 | 1.179 | 1.179 | 1.178 | schematic pre-amplifier |
-| offset (mV) | at most 15, worst of 20 samples | 3.19 | | | | extracted |
-| lo2_leakage (dBm) | at most -40, worst of 20 samples | -93.5 | | | | extracted |
-| supply_power (mW) | at most 48 | 14.2 | | | | extracted |
+| gain_typical, gain (dB) | at least 0 at tt, -3 at every corner | 7.19 | 8.14 | 5.23 | 4.93 | extracted |
+| gain_300mhz (dB) | at least -3 | -0.36 | -0.44 | -0.46 | -0.29 | extracted |
+| model_gain (dB) | at most 1 | 0.13 | 0.10 | 0.07 | 0.14 | model against extracted |
+| s11 (dB) | at most -10 | -15.1 | -12.8 | -12.2 | -13.2 | schematic pre-amplifier, extracted core, LO on |
+| stability | at least 1 | 1.215 | 1.216 | 1.216 | 1.214 | schematic pre-amplifier |
+| offset (mV) | at most 15, worst of 20 samples | 2.24 | | | | extracted |
+| lo2_leakage (dBm) | at most -40, worst of 20 samples | -73.8 | | | | extracted |
+| supply_power (mW) | at most 48 | 17.3 | | | | extracted |
 | startup (%) | at most 5 | 0.00 | 0.00 | 0.00 | 0.00 | schematic bias |
-| p1db, stretch (dBm) | at least -15 | -21.3 | -22.1 | -17.7 | -19.2 | model |
-| noise_figure, stretch (dB) | at most 12 | 8.99 | 9.80 | 11.77 | 9.86 | estimate from .noise and the mixer's simulated gain |
+| p1db, stretch (dBm) | at least -15 | -13.5 | -13.8 | -13.3 | -13.5 | model |
+| noise_figure, stretch (dB) | at most 12 | 7.82 | 7.03 | 10.55 | 9.46 | estimate from .noise, the mixer's simulated gain and output resistance |
 
-Every binding row is met. The stretch row p1db is not met and stands in signoff/pending with its best figure, -17.7 dBm at slow_hot, because the IF buffer's output law bends at 0.12 to 0.25 V differential and the pre-amplifier and mixer alone compress by 1 dB at -17.6 to -14.8 dBm. The stretch row noise_figure is met at every corner. The project's own rows (the gain at the neighbours of the trimmed code and at the stored code, the trimmed code, the gate bias law, the reference current's band, the common-mode stability and the offset's spread) are met as well, and the datasheet lists them.
+Every row is met, both stretch rows included. The gain is shared out for range: about 11.3 to 12.1 dB in the pre-amplifier, -4.4 to -6.2 dB in the mixer and -0.5 to +1.0 dB in the IF buffer, so the stages compress by 0.60 to 0.78 dB in sum at -15 dBm. The mixer's share of that, 0.48 to 0.59 dB against 0.3 dB of the stage budget, stands in signoff/pending. The project's own rows (the gain at the neighbours of the trimmed code and at the stored code, the trimmed code, the gate bias law, the two reference cores' start-up, the LO pair's stress at +3 dBm of LO, the common-mode stability, the offset's spread, and the drawn blocks' own rows) are met as well, and the datasheet lists them.
+
+The macro was redesigned for the stretch rows after measuring the earlier design (doc/notes/stretch-measurements-landed.md). The noise estimate now takes the mixer's output resistance from the running whole circuit, 190 to 255 ohm a side rather than the 1 kohm assumed before, which left room to lower the pre-amplifier's gain. The LO buffers hold near 0.6 V at the switch gates from a flat reference current, the IF buffer's range follows |Vtp|, and the pre-amplifier's gain no longer drops at slow_hot.
 
 ### 2.2 CI time
 
-The run took 18 min 25 s of wall time and 126.2 CPU minutes of user time (0.6 of system time). Its parts are listed below.
+The run took 22 min 7 s of wall time and 151.9 CPU minutes of user time (0.6 of system time). Its parts are listed below.
 
 | part | wall time (s) | CPU time, user (s) |
 |---|---|---|
-| packages, layout and build/venv | 15 | |
-| signoff/if_buffer.toml | 67 | 265 |
-| signoff/mixer_core.toml | 49 | 201 |
-| signoff/rakora.toml | 929 | 7046 |
-| project tests | 44 | 42 |
+| packages, layout and build/venv | 17 | |
+| signoff/if_buffer.toml | 80 | 325 |
+| signoff/mixer_core.toml | 48 | 190 |
+| signoff/rakora.toml | 1109 | 8515 |
+| project tests | 72 | 71 |
 
-The longest bench is conv, which took 736 to 771 s a corner in that run, the four corners side by side. In scratch runs on the same machine, one `signoff sim signoff/rakora.toml conv --corner C` for each corner side by side, conv took 1198, 1433, 1210 and 1220 CPU seconds at tt, slow_cold, slow_hot and fast_hot. The whole-circuit transients, 237 s each at tt and four at slow_cold, where the stored code 7 is no neighbour of the trimmed code 9, are 60 to 70 % of that. The code-order fault's rerun is four DC runs of the DAC's bench, and the faults check took 17 s.
+The longest bench is conv, which took 832 to 873 s a corner in that run, the four corners side by side with the sparam and noise runs of every corner (361 to 396 s each) and the 21 idle runs. The faults check took 26 s.
 
-The budget below takes each configuration's measured CPU time with 20 % of margin, and counts four more configurations of kind analog for the drawn blocks to come, each at the 201 CPU seconds of signoff/mixer_core.toml. The pre-amplifier's and the LO buffer's block benches took 36 CPU seconds each at tt, so a row of that length at four corners fits inside that figure.
+The budget below takes each configuration's measured CPU time with 20 % of margin, and counts four more configurations of kind analog for the drawn blocks to come, each at the 190 CPU seconds of signoff/mixer_core.toml.
 
 | part | measured (min) | budget (min) |
 |---|---|---|
-| signoff/rakora.toml | 117.4 | 140.9 |
-| signoff/if_buffer.toml | 4.4 | 5.3 |
-| signoff/mixer_core.toml | 3.4 | 4.0 |
-| project tests, packages and layout | 1.0 | 1.2 |
-| four drawn blocks to come | | 16.1 |
-| total | 126.2 | 167.5 |
+| signoff/rakora.toml | 141.9 | 170.3 |
+| signoff/if_buffer.toml | 5.4 | 6.5 |
+| signoff/mixer_core.toml | 3.2 | 3.8 |
+| project tests, packages and layout | 1.2 | 1.4 |
+| four drawn blocks to come | | 15.2 |
+| total | 151.9 | 197.2 |
 
-The same machine is not steady from run to run: three earlier clean-clone runs of this design that day, with the same figures in every configuration, took 144.8 to 148.6 CPU minutes and up to 22 min 11 s, and the same budget taken from the slowest of them comes to 195 CPU minutes. On a 2-core machine that CPU time would take near 75 minutes of wall time, inside CI's 120.
+The budget leaves under 3 CPU minutes of the 200, so the drawing of the other blocks must pay for its own rows with savings elsewhere. The earlier design's rakora configuration took 117.4 CPU minutes on a slower machine (Intel Xeon at 2.0 GHz), where one of its whole-circuit runs took 237 s against 189 s here, so the redesign made that configuration about half again as heavy. On a machine 1.5 times slower than this one the run would take near 33 minutes and 228 CPU minutes, past the budget, and on a 2-core machine of this speed near 80 minutes of wall time, inside CI's 120.
 
 ### 2.3 Mismatch
 
-`make mismatch` runs idle with fixed-seed mismatch samples on the extracted view: 100 at tt, where CI runs the first 20 of the same samples, and 20 at slow_cold and at fast_hot, which no CI row samples. Its run of 2026-12-21 at commit e0de099, whose circuit and idle bench are those of 97cf6aa, gave the figures below.
-
-| figure | tt, 100 samples | slow_cold, 20 samples | fast_hot, 20 samples | limit at tt |
-|---|---|---|---|---|
-| worst output offset, idle.offset_mv (mV) | 3.19 | 2.23 | 4.05 | at most 15 |
-| sigma of the signed offset, idle.offset_signed_mv (mV) | 1.05 | 0.95 | 1.64 | at most 5 (own row) |
-| worst 2LO leakage, idle.p2lo_dbm (dBm) | -92.3 | -91.4 | -93.0 | at most -40 |
-
-The offset's spread is widest at fast_hot, where every sample still stays under a third of the 15 mV that the specification holds at tt.
+CI runs idle with 20 fixed-seed mismatch samples at tt, which give a worst offset of 2.24 mV, an offset sigma of 0.91 mV and a worst 2LO leakage of -73.8 dBm in the run above. `make mismatch` runs 100 samples at tt and 20 at slow_cold and at fast_hot. It was last run on the earlier design (commit e0de099, worst offset 3.19, 2.23 and 4.05 mV) and has not been run on this one.
 
 ### 2.4 Other records
 
-The datasheet also gives the model's gain against code beside a whole-circuit sweep of every code at tt, the noise estimate at the trimmed codes, a whole-circuit check of the model's compression at tt, the layout of the two drawn blocks and the curves. doc/crossings.rst gives each block's bench at the corner crossings, doc/design_review.rst the review findings with the tests that cover them, and doc/notes/ the design failures met and their fixes.
+The datasheet also gives each stage's gain and compression at every corner (`make compression`), the gain against LO drive (`make lo_drive`), the absolute maximum RF input from the overdrive bench at fast_hot (-10 dBm available from 100 ohm, where the pre-amplifier's peak Vce reaches 1.57 V against the model's 1.6 V), the model's compression against the transistors', the layout of the two drawn blocks and the curves. doc/crossings.rst gives each block's bench at the corner crossings, where the LO pair's peak Vds at +3 dBm of LO reaches 1.557 V at slow_cold_bcs and stands in signoff/pending, doc/design_review.rst the review findings with the tests that cover them, and doc/notes/ the design failures met and their fixes.
 
 ## 3. Ports
 
@@ -129,7 +123,9 @@ The other make targets are listed below. Each runs its benches through `signoff 
 | `make trim` | the model bench at tt (fit and trim, no whole-circuit run), which stores its code in trim/typical_code.sp |
 | `make model` | the model bench at every corner |
 | `make sweep CORNER=slow_cold CODES=7,8,9` | the whole circuit at one corner over some codes (the sweep bench) |
-| `make plots` | the datasheet curves in doc/figures, from the run of `make check` and the P1dB check in build/p1db |
+| `make compression` | the whole circuit at the trimmed code of each corner (TRIMMED) for single tones of -40, -20 and -15 dBm, with the gain of each stage |
+| `make lo_drive` | the whole circuit at -3, 0 and +3 dBm of LO at tt and slow_cold, and at +3 dBm at fast_hot |
+| `make plots` | the datasheet curves in doc/figures, from the run of `make check` and the tt run of `make compression` |
 | `make crossings` | each block's bench at the corner crossings |
 | `make mismatch` | idle with 100 samples at tt and 20 at slow_cold and fast_hot |
 | `make pictures` | the layout pictures in doc/figures |
@@ -142,7 +138,7 @@ The machine's `signoff` command is a tool that this project needs, and only SIGN
 |---|---|---|
 | signoff/rakora.toml | models | every row of the specification on the whole circuit, with the locked limits (signoff/rakora.limits.toml and signoff/rakora.corners.toml, copied unchanged) and the project's own rows |
 | signoff/mixer_core.toml | analog | the drawn mixer core: DRC, LVS, extraction and its gain on the block alone |
-| signoff/if_buffer.toml | analog | the drawn IF buffer: DRC, LVS, extraction and its gain on the block alone |
+| signoff/if_buffer.toml | analog | the drawn IF buffer: DRC, LVS, extraction, and its gain, 1 dB compression point and level loop's phase margin on the block alone |
 
 conv is the one bench that fits the model at a corner. It runs the block runs and the fit, the trim routine on the model, and the whole circuit at the trimmed code, its two neighbours and the stored code, and it prints the trimmed code for the row trim_code. The DAC's block bench (dac_block) prints the gate bias of every code, and its script fits the model's gate bias law to it for the rows gate_step and gate_law.
 
@@ -161,7 +157,7 @@ The folders are listed below.
 | spice/ | one subcircuit a file, and rakora_top.sp, which joins them |
 | models/ | coil.sp, the lumped coils |
 | layout/ | one Magic script a drawn block, extblock.py (EXTBlock over the rppd bodies) and picture.py |
-| benches/ | the sign-off decks (sparam, idle, startup, noise, dac_block), the command benches conv.tcl and model.tcl with blocks.tcl (block runs, whole-circuit fit and model fit), the block run decks in benches/model/, the whole-circuit deck whole.sp with its sweep bench, block benches, the crossing configurations, the scripts gate_law.tcl and whole_fit.tcl, and the ngspice scripts tone_phasor, port_gamma, preamp_mu and compression_point |
+| benches/ | the sign-off decks (sparam, idle, startup, noise, dac_block), the command benches conv.tcl and model.tcl with blocks.tcl (block runs, whole-circuit fit and model fit), the block run decks in benches/model/, the whole-circuit deck whole.sp with its sweep bench, the overdrive bench, block benches, the crossing configurations, the scripts gate_law.tcl and whole_fit.tcl, and the ngspice scripts tone_phasor, port_gamma, preamp_mu and compression_point |
 | model/ | rakora.sv, the real-number SystemVerilog model |
 | trim/ | the trim routine (routine.py, on cocotb), its runner run.py, and the stored code |
 | signoff/ | the three configurations, the locked limits and corners, pending |
