@@ -84,15 +84,9 @@ if vecmax(vce_n) > vce_peak_v
   let vce_peak_v = vecmax(vce_n)
 end
 
-* XM1 of the LO buffer drains OUTN and XM2 OUTP
-let lo_vds_peak_v = vecmax(v(xdut.lobip) - v(xdut.xloi.tail))
-if vecmax(v(xdut.lobin) - v(xdut.xloi.tail)) > lo_vds_peak_v
-  let lo_vds_peak_v = vecmax(v(xdut.lobin) - v(xdut.xloi.tail))
-end
-let lo_vdg_peak_v = vecmax(v(xdut.lobip) - v(xdut.xloi.gaten))
-if vecmax(v(xdut.lobin) - v(xdut.xloi.gatep)) > lo_vdg_peak_v
-  let lo_vdg_peak_v = vecmax(v(xdut.lobin) - v(xdut.xloi.gatep))
-end
+let peak_first = 0
+let peak_last = length(time) - 1
+benches/lo_pair_peaks
 
 * switch gate to the lowest terminal of its quad, an upper bound on Vgs
 let low_i = v(xdut.xmix.rfp)

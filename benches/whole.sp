@@ -72,19 +72,9 @@ let tone_sig = v(xdut.xmix.gip)[first, last]
 let tone_f = 12e9
 benches/tone_phasor
 let lo_gate_v = tone_amp
-let vdsp = v(xdut.lobip)[first, last] - v(xdut.xloi.tail)[first, last]
-let vdsn = v(xdut.lobin)[first, last] - v(xdut.xloi.tail)[first, last]
-* OUTP is the drain of the device whose gate is GATEN
-let vdgp = v(xdut.lobip)[first, last] - v(xdut.xloi.gaten)[first, last]
-let vdgn = v(xdut.lobin)[first, last] - v(xdut.xloi.gatep)[first, last]
-let lo_vds_peak_v = vecmax(vdsp)
-if vecmax(vdsn) > lo_vds_peak_v
-  let lo_vds_peak_v = vecmax(vdsn)
-end
-let lo_vdg_peak_v = vecmax(vdgp)
-if vecmax(vdgn) > lo_vdg_peak_v
-  let lo_vdg_peak_v = vecmax(vdgn)
-end
+let peak_first = first
+let peak_last = last
+benches/lo_pair_peaks
 
 echo "lo_gate_v = $&lo_gate_v"
 echo "lo_vds_peak_v = $&lo_vds_peak_v"

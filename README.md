@@ -157,7 +157,7 @@ The folders are listed below.
 | spice/ | one subcircuit a file, and rakora_top.sp, which joins them |
 | models/ | coil.sp, the lumped coils |
 | layout/ | one Magic script a drawn block, extblock.py (EXTBlock over the rppd bodies) and picture.py |
-| benches/ | the sign-off decks (sparam, idle, startup, noise, dac_block), the command benches conv.tcl and model.tcl with blocks.tcl (block runs, whole-circuit fit and model fit), the block run decks in benches/model/, the whole-circuit deck whole.sp with its sweep bench, the overdrive bench, block benches, the crossing configurations, the scripts gate_law.tcl and whole_fit.tcl, and the ngspice scripts tone_phasor, port_gamma, preamp_mu and compression_point |
+| benches/ | the sign-off decks (sparam, idle, startup, noise, dac_block), the command benches conv.tcl and model.tcl with blocks.tcl (block runs, whole-circuit fit and model fit), the block run decks in benches/model/, the whole-circuit deck whole.sp with its sweep bench, the overdrive bench, block benches, the crossing configurations, the scripts gate_law.tcl and whole_fit.tcl, and the ngspice scripts tone_phasor, port_gamma, preamp_mu, compression_point and lo_pair_peaks |
 | model/ | rakora.sv, the real-number SystemVerilog model |
 | trim/ | the trim routine (routine.py, on cocotb), its runner run.py, and the stored code |
 | signoff/ | the three configurations, the locked limits and corners, pending |
