@@ -117,7 +117,7 @@ periodic noise analysis.
 
 Unless a row says otherwise, the figures come from run A, `bash .ci/run`
 (`make check`, the sign-off of every configuration in signoff/) on a clean
-clone of commit 2a8747c on 2026-12-21, in which all three configurations
+clone of commit 0057e71 on 2026-12-21, in which all three configurations
 gave SIGNOFF PASS. The offset and leakage rows are the worst of 20
 fixed-seed mismatch samples at tt, at the stored code.
 
@@ -460,7 +460,7 @@ The runs that made the figures of this datasheet are listed below.
 Run    Command
 =====  ==========================================================================
 A      `time bash .ci/run` (`make check`) with an empty HOME on a clean clone of
-       commit 2a8747c, 2026-12-21, the sign-off of every configuration in signoff/
+       commit 0057e71, 2026-12-21, the sign-off of every configuration in signoff/
 B      `make compression` (the sweep bench at the trimmed code of each corner,
        single tones of -40, -20 and -15 dBm), 2026-12-21, on commit 32c5b4d
 C      `make lo_drive` (the sweep bench at -3, 0 and +3 dBm of LO at tt and

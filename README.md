@@ -30,7 +30,7 @@ The two switch quads are in series (Kodkani and Larson, Section II-A). A path fr
 
 ## 2. Results
 
-The figures in this section come from one run of the test command, `time bash .ci/run`, on a clean clone of commit 2a8747c with an empty HOME, on 2026-12-21 on an 8-core machine (AMD EPYC). All three configurations gave SIGNOFF PASS and the project's tests gave 146 passed and 0 failed. The datasheet, section 5, lists every row with the same run.
+The figures in this section come from one run of the test command, `time bash .ci/run`, on a clean clone of commit 0057e71 with an empty HOME, on 2026-12-21 on an 8-core machine (AMD EPYC). All three configurations gave SIGNOFF PASS and the project's tests gave 146 passed and 0 failed. The datasheet, section 5, lists every row with the same run.
 
 ### 2.1 Specification rows
 
@@ -56,30 +56,30 @@ The macro was redesigned for the stretch rows after measuring the earlier design
 
 ### 2.2 CI time
 
-The run took 22 min 7 s of wall time and 151.9 CPU minutes of user time (0.6 of system time). Its parts are listed below.
+The run took 21 min 2 s of wall time and 146.3 CPU minutes of user time (0.7 of system time). Its parts are listed below.
 
 | part | wall time (s) | CPU time, user (s) |
 |---|---|---|
-| packages, layout and build/venv | 17 | |
-| signoff/if_buffer.toml | 80 | 325 |
-| signoff/mixer_core.toml | 48 | 190 |
-| signoff/rakora.toml | 1109 | 8515 |
-| project tests | 72 | 71 |
+| packages, layout and build/venv | 13 | |
+| signoff/if_buffer.toml | 80 | 335 |
+| signoff/mixer_core.toml | 46 | 183 |
+| signoff/rakora.toml | 1056 | 8180 |
+| project tests | 65 | 64 |
 
-The longest bench is conv, which took 832 to 873 s a corner in that run, the four corners side by side with the sparam and noise runs of every corner (361 to 396 s each) and the 21 idle runs. The faults check took 26 s.
+The longest bench is conv, which took 806 to 843 s a corner in that run, the four corners side by side with the sparam and noise runs of every corner (331 to 391 s each) and the 21 idle runs. The faults check took 22 s.
 
-The budget below takes each configuration's measured CPU time with 20 % of margin, and counts four more configurations of kind analog for the drawn blocks to come, each at the 190 CPU seconds of signoff/mixer_core.toml.
+The budget below takes each configuration's measured CPU time with 20 % of margin, and counts four more configurations of kind analog for the drawn blocks to come, each at the 183 CPU seconds of signoff/mixer_core.toml.
 
 | part | measured (min) | budget (min) |
 |---|---|---|
-| signoff/rakora.toml | 141.9 | 170.3 |
-| signoff/if_buffer.toml | 5.4 | 6.5 |
-| signoff/mixer_core.toml | 3.2 | 3.8 |
-| project tests, packages and layout | 1.2 | 1.4 |
-| four drawn blocks to come | | 15.2 |
-| total | 151.9 | 197.2 |
+| signoff/rakora.toml | 136.3 | 163.6 |
+| signoff/if_buffer.toml | 5.6 | 6.7 |
+| signoff/mixer_core.toml | 3.0 | 3.7 |
+| project tests, packages and layout | 1.3 | 1.5 |
+| four drawn blocks to come | | 14.6 |
+| total | 146.3 | 190.1 |
 
-The budget leaves under 3 CPU minutes of the 200, so the drawing of the other blocks must pay for its own rows with savings elsewhere. The earlier design's rakora configuration took 117.4 CPU minutes on a slower machine (Intel Xeon at 2.0 GHz), where one of its whole-circuit runs took 237 s against 189 s here, so the redesign made that configuration about half again as heavy. On a machine 1.5 times slower than this one the run would take near 33 minutes and 228 CPU minutes, past the budget, and on a 2-core machine of this speed near 80 minutes of wall time, inside CI's 120.
+The budget leaves about 10 CPU minutes of the 200, so the drawing of the other blocks must pay for its own rows with little to spare. The earlier design's rakora configuration took 117.4 CPU minutes on a slower machine (Intel Xeon at 2.0 GHz), where one of its whole-circuit runs took 237 s against 189 s here, so the redesign made that configuration about 45 % heavier. On a machine 1.5 times slower than this one the run would take near 32 minutes and 219 CPU minutes, past the budget, and on a 2-core machine of this speed near 75 minutes of wall time, inside CI's 120. An earlier clean-clone run of the same circuit and benches (commit 2a8747c) took 22 min 7 s and 151.9 CPU minutes, with the same figures in every configuration.
 
 ### 2.3 Mismatch
 
