@@ -13,6 +13,7 @@ XDUT  rfp rfn loip loin loqp loqn ifp ifn code3 code2 code1 code0 vdd 0  rakora_
 Vdd   vdd  0  {vdd}
 
 .param arf = 10m
+.csparam arf_v = {arf}
 Vrp   rfsp 0  sin(0 {arf} 24.2e9 0 0 0)
 Vrn   rfsn 0  sin(0 {arf} 24.2e9 0 0 180)
 Rsp   rfsp rfp  50
@@ -46,11 +47,12 @@ Rnp   nsp  nrp  50  noisy=0
 Rnn   nsn  nrn  50  noisy=0
 Rnb   nsn  0    1g  noisy=0
 
-* about 1.5 kohm a side behind the coupling cap, as the running mixer
-Cml   ncp  nmp  0.49p
-Rml   nmp  0    1.5k  noisy=0
-Cmr   ncn  nmn  0.49p
-Rmr   nmn  0    1.5k  noisy=0
+* the running mixer core's load at the collectors, as the pre-amplifier's
+* bench measures it at tt
+Rml   ncp  0    225   noisy=0
+Cml   ncp  0    62f
+Rmr   ncn  0    225   noisy=0
+Cmr   ncn  0    62f
 
 * ----------------------------------------------------------------------------
 * IF buffer alone, from the mixer's output resistance
@@ -98,11 +100,8 @@ set rnoise_ratio = $&rnoise_ratio
 let kt4_ref = 4*1.380649e-23*290
 set kt4_ref = $&kt4_ref
 noise v(ncp, ncn) Vns lin 1 24.1e9 24.1e9
-let gain_sq = (onoise_spectrum/inoise_spectrum)^2
 let f_pre   = 1 + inoise_spectrum^2/($kt4_ref*100)
-let s_col_src = gain_sq*$kt4_ref*100
 set f_pre = $&f_pre
-set s_col_src = $&s_col_src
 
 * mixer conversion gain, collectors to IF output
 save v(ifp) v(ifn) v(xdut.rfcp) v(xdut.rfcn) v(xdut.ifmp) v(xdut.ifmn)
@@ -115,6 +114,12 @@ let tone_sig = v(xdut.rfcp)[first, last] - v(xdut.rfcn)[first, last]
 let tone_f = 24.2e9
 benches/tone_phasor
 let vcol = tone_amp
+
+* source noise at the collectors through the running circuit's own gain, from
+* the differential source voltage 2 arf behind 100 ohm
+let col_gain = vcol/(2*arf_v)
+let s_col_src = col_gain^2*$kt4_ref*100
+set s_col_src = $&s_col_src
 let tone_sig = v(ifp)[first, last] - v(ifn)[first, last]
 let tone_f = 200e6
 benches/tone_phasor

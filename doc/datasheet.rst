@@ -415,7 +415,7 @@ the model.
    levels, from run B.
 
 The model's input P1dB at tt is -13.5 dBm (run A), against -21.3 dBm for
-the design before the redesign.
+the design before the redesign (model, its sign-off run at commit 97cf6aa).
 
 8. Layout
 =========

@@ -59,9 +59,9 @@ XM3   IBIAS  IBIAS  VSS    VSS  sg13_lv_nmos  w=16u  l=1u     ng=8   as=2.4p  ad
 XM4   TAIL   IBIAS  VSS    VSS  sg13_lv_nmos  w=208u l=1u     ng=104 as=31.2p ad=31.2p ps=260u pd=260u  $ ratio 13
 
 * replica half circuit
-* The divider puts the tail at 0.74 (VDD - Vgs), so the tail rises with the
-* supply and holds the pair's peak Vds under 1.5 V at 1.32 V, while the low
-* Vgs of the slow corner still leaves the tail mirror its headroom at 1.08 V.
+* The divider puts the tail at 0.8 (VDD - Vgs), so the tail rises with the
+* supply and holds the pair's peak Vds under 1.5 V at 1.32 V, while at
+* 1.08 V it still leaves the tail mirror about 0.3 V.
 XR7   VDD    GBIAS  VSS  rppd          w=1u    l=6u    b=0   $ 1.7 kohm
 XM8   GBIAS  GBIAS  RTAIL  VSS  sg13_lv_nmos  w=3.6u l=0.13u  ng=2   as=0.5p  ad=0.5p  ps=5.4u pd=5.4u  $ pair density at 60 uA
 XR6   RTAIL  VSS    VSS  rppd          w=1u    l=26u   b=0   $ 6.8 kohm

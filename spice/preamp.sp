@@ -85,7 +85,7 @@ XPNN  RFCP  VSS   cparasitic  c=0.9f                       $ bottom plate, 10%
 
 XLCP  VDD   RFCP  coil24  l=0.50n                          $ collector tank
 XLCN  VDD   RFCN  coil24  l=0.50n                          $ same as XLCP
-XRDP  VDD   RFCP  VSS   rppd  w=8u  l=2.85u  b=0           $ 100 ohm de-Q, sets 11 dB
+XRDP  VDD   RFCP  VSS   rppd  w=8u  l=2.85u  b=0           $ 100 ohm de-Q, sets 12 dB with the LO on
 XRDN  VDD   RFCN  VSS   rppd  w=8u  l=2.85u  b=0           $ same as XRDP
 XPCP  RFCP  VSS   cparasitic  c=15f                        $ collector wiring
 XPCN  RFCN  VSS   cparasitic  c=15f                        $ collector wiring

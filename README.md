@@ -50,9 +50,9 @@ The specification's rows are listed below, at the trimmed code of each corner (6
 | p1db, stretch (dBm) | at least -15 | -13.5 | -13.8 | -13.3 | -13.5 | model |
 | noise_figure, stretch (dB) | at most 12 | 7.82 | 7.03 | 10.55 | 9.46 | estimate from .noise, the mixer's simulated gain and output resistance |
 
-Every row is met, both stretch rows included. The gain is shared out for range: about 11.3 to 12.1 dB in the pre-amplifier, -4.4 to -6.2 dB in the mixer and -0.5 to +1.0 dB in the IF buffer, so the stages compress by 0.60 to 0.78 dB in sum at -15 dBm. The mixer's share of that, 0.48 to 0.59 dB against 0.3 dB of the stage budget, stands in signoff/pending. The project's own rows (the gain at the neighbours of the trimmed code and at the stored code, the trimmed code, the gate bias law, the two reference cores' start-up, the LO pair's stress at +3 dBm of LO, the common-mode stability, the offset's spread, and the drawn blocks' own rows) are met as well, and the datasheet lists them.
+Every row is met, both stretch rows included. The gain is shared out for range: about 11.3 to 12.1 dB in the pre-amplifier, -4.4 to -6.2 dB in the mixer and -0.5 to +1.0 dB in the IF buffer, so the stages compress by 0.60 to 0.78 dB in sum at -15 dBm (`make compression`, extracted core, the datasheet's run B). The mixer's share of that, 0.48 to 0.59 dB against 0.3 dB of the stage budget, stands in signoff/pending. The project's own rows (the gain at the neighbours of the trimmed code and at the stored code, the trimmed code, the gate bias law, the two reference cores' start-up, the LO pair's stress at +3 dBm of LO, the common-mode stability, the offset's spread, and the drawn blocks' own rows) are met as well, and the datasheet lists them.
 
-The macro was redesigned for the stretch rows after measuring the earlier design (doc/notes/stretch-measurements-landed.md). The noise estimate now takes the mixer's output resistance from the running whole circuit, 190 to 255 ohm a side rather than the 1 kohm assumed before, which left room to lower the pre-amplifier's gain. The LO buffers hold near 0.6 V at the switch gates from a flat reference current, the IF buffer's range follows |Vtp|, and the pre-amplifier's gain no longer drops at slow_hot.
+The macro was redesigned for the stretch rows after measuring the earlier design (doc/notes/stretch-measurements-landed.md). The noise estimate now takes the mixer's output resistance from the running whole circuit, 193 to 216 ohm a side in the run above (190 to 254 ohm on the earlier design) rather than the 1 kohm assumed before, which left room to lower the pre-amplifier's gain. The LO buffers hold near 0.6 V at the switch gates from a flat reference current, the IF buffer's range follows |Vtp|, and the pre-amplifier's gain no longer drops at slow_hot.
 
 ### 2.2 CI time
 
@@ -87,7 +87,7 @@ CI runs idle with 20 fixed-seed mismatch samples at tt, which give a worst offse
 
 ### 2.4 Other records
 
-The datasheet also gives each stage's gain and compression at every corner (`make compression`), the gain against LO drive (`make lo_drive`), the absolute maximum RF input from the overdrive bench at fast_hot (-10 dBm available from 100 ohm, where the pre-amplifier's peak Vce reaches 1.57 V against the model's 1.6 V), the model's compression against the transistors', the layout of the two drawn blocks and the curves. doc/crossings.rst gives each block's bench at the corner crossings, where the LO pair's peak Vds at +3 dBm of LO reaches 1.557 V at slow_cold_bcs and stands in signoff/pending, doc/design_review.rst the review findings with the tests that cover them, and doc/notes/ the design failures met and their fixes.
+The datasheet also gives each stage's gain and compression at every corner (`make compression`), the gain against LO drive (`make lo_drive`), the absolute maximum RF input from the overdrive bench at fast_hot (-10 dBm available from 100 ohm, where the pre-amplifier's peak Vce reaches 1.57 V against the model's 1.6 V, extracted core, the datasheet's run D), the model's compression against the transistors', the layout of the two drawn blocks and the curves. doc/crossings.rst gives each block's bench at the corner crossings, where the LO pair's peak Vds at +3 dBm of LO reaches 1.557 V at slow_cold_bcs and stands in signoff/pending, doc/design_review.rst the review findings with the tests that cover them, and doc/notes/ the design failures met and their fixes.
 
 ## 3. Ports
 
