@@ -112,12 +112,12 @@ mixer core and IF buffer from their extracted layouts (capacitance only) and
 the other blocks from their schematics. "Model" is the real-number model,
 fitted at that corner from block runs on the same views. The estimate of the
 noise figure combines .noise of the pre-amplifier and the IF buffer with the
-mixer's simulated gain and output resistance, because ngspice has no
-periodic noise analysis.
+running whole circuit's gain and the mixer's simulated output resistance,
+because ngspice has no periodic noise analysis.
 
 Unless a row says otherwise, the figures come from run A, `bash .ci/run`
 (`make check`, the sign-off of every configuration in signoff/) on a clean
-clone of commit 0057e71 on 2026-12-21, in which all three configurations
+clone of commit 9983e08 on 2026-12-21, in which all three configurations
 gave SIGNOFF PASS. The offset and leakage rows are the worst of 20
 fixed-seed mismatch samples at tt, at the stored code.
 
@@ -136,7 +136,7 @@ model_gain (dB)             at most 1                0.13   0.10       0.07     
 p1db, stretch (dBm)         at least -15             -13.5  -13.8      -13.3     -13.5     model      met
 s11 (dB)                    at most -10              -15.1  -12.8      -12.2     -13.2     extracted  met
 stability                   at least 1               1.215  1.216      1.216     1.214     schematic  met
-noise_figure, stretch (dB)  at most 12               7.82   7.03       10.55     9.46      estimate   met
+noise_figure, stretch (dB)  at most 12               9.04   8.32       12.04     10.64     estimate   unmet
 offset (mV)                 at most 15, 20 samples   2.24                                  extracted  met
 lo2_leakage (dBm)           at most -40, 20 samples  -73.8                                 extracted  met
 supply_power (mW)           at most 48 at tt         17.3                                  extracted  met
@@ -153,8 +153,11 @@ Edwards-Sinsky mu of the schematic pre-amplifier from 1 to 100 GHz. The
 startup row holds the bias reference current 10 us after a 10 us supply ramp
 against its settled value.
 
-Both stretch rows are met at every corner. The gain is shared out for range
-rather than for size: about 11.3 to 12.1 dB in the pre-amplifier, -4.4 to
+The stretch row p1db is met at every corner. The stretch row noise_figure
+misses at slow_hot by 0.04 dB and stands in signoff/pending. The estimate
+refers the mixer's and IF buffer's noise to the input through the running
+circuit's own gain from the source to the IF output. The gain is shared out
+for range rather than for size: about 11.3 to 12.1 dB in the pre-amplifier, -4.4 to
 -6.2 dB in the mixer and -0.5 to +1.0 dB in the IF buffer (section 5.5), so
 the macro gives 4.9 to 8.1 dB.
 
@@ -460,7 +463,7 @@ The runs that made the figures of this datasheet are listed below.
 Run    Command
 =====  ==========================================================================
 A      `time bash .ci/run` (`make check`) with an empty HOME on a clean clone of
-       commit 0057e71, 2026-12-21, the sign-off of every configuration in signoff/
+       commit 9983e08, 2026-12-21, the sign-off of every configuration in signoff/
 B      `make compression` (the sweep bench at the trimmed code of each corner,
        single tones of -40, -20 and -15 dBm), 2026-12-21, on commit 32c5b4d
 C      `make lo_drive` (the sweep bench at -3, 0 and +3 dBm of LO at tt and

@@ -254,7 +254,8 @@ their own id, until that work lands.
        pre-amplifier was brought to about 11.3 to 12.1 dB at every corner,
        the LO swing to near 0.6 V and the IF buffer's range to 0.27 V, so
        the stages compress by 0.69 dB in sum at -15 dBm at tt.
-     - noise.mixer_rout_ohm and the noise_figure row (at most 10.6 dB);
+     - noise.mixer_rout_ohm and the noise_figure row (12.04 dB at
+       slow_hot, 0.04 dB over, in signoff/pending);
        `make compression` at every corner; the p1db row (-13.3 to -13.8
        dBm, model).
    * - DR19

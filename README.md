@@ -30,7 +30,7 @@ The two switch quads are in series (Kodkani and Larson, Section II-A). A path fr
 
 ## 2. Results
 
-The figures in this section come from one run of the test command, `time bash .ci/run`, on a clean clone of commit 0057e71 with an empty HOME, on 2026-12-21 on an 8-core machine (AMD EPYC). All three configurations gave SIGNOFF PASS and the project's tests gave 146 passed and 0 failed. The datasheet, section 5, lists every row with the same run.
+The figures in this section come from one run of the test command, `time bash .ci/run`, on a clean clone of commit 9983e08 with an empty HOME, on 2026-12-21 on an 8-core machine (AMD EPYC). All three configurations gave SIGNOFF PASS and the project's tests gave 146 passed and 0 failed. The datasheet, section 5, lists every row with the same run.
 
 ### 2.1 Specification rows
 
@@ -48,38 +48,38 @@ The specification's rows are listed below, at the trimmed code of each corner (6
 | supply_power (mW) | at most 48 | 17.3 | | | | extracted |
 | startup (%) | at most 5 | 0.00 | 0.00 | 0.00 | 0.00 | schematic bias |
 | p1db, stretch (dBm) | at least -15 | -13.5 | -13.8 | -13.3 | -13.5 | model |
-| noise_figure, stretch (dB) | at most 12 | 7.82 | 7.03 | 10.55 | 9.46 | estimate from .noise, the mixer's simulated gain and output resistance |
+| noise_figure, stretch (dB) | at most 12 | 9.04 | 8.32 | 12.04 | 10.64 | estimate from .noise, the running circuit's gain and the mixer's simulated output resistance |
 
-Every row is met, both stretch rows included. The gain is shared out for range: about 11.3 to 12.1 dB in the pre-amplifier, -4.4 to -6.2 dB in the mixer and -0.5 to +1.0 dB in the IF buffer, so the stages compress by 0.60 to 0.78 dB in sum at -15 dBm (`make compression`, extracted core, the datasheet's run B). The mixer's share of that, 0.48 to 0.59 dB against 0.3 dB of the stage budget, stands in signoff/pending. The project's own rows (the gain at the neighbours of the trimmed code and at the stored code, the trimmed code, the gate bias law, the two reference cores' start-up, the LO pair's stress at +3 dBm of LO, the common-mode stability, the offset's spread, and the drawn blocks' own rows) are met as well, and the datasheet lists them.
+Every binding row and the stretch row p1db are met. The stretch row noise_figure misses at slow_hot by 0.04 dB and stands in signoff/pending with its best figure. Until the last change the estimate took the source's gain to the collectors from a stale stand-in load and read 10.55 dB there (doc/notes/noise-stand-in-gain.md). The gain is shared out for range: about 11.3 to 12.1 dB in the pre-amplifier, -4.4 to -6.2 dB in the mixer and -0.5 to +1.0 dB in the IF buffer, so the stages compress by 0.60 to 0.78 dB in sum at -15 dBm (`make compression`, extracted core, the datasheet's run B). The mixer's share of that, 0.48 to 0.59 dB against 0.3 dB of the stage budget, stands in signoff/pending. The project's own rows (the gain at the neighbours of the trimmed code and at the stored code, the trimmed code, the gate bias law, the two reference cores' start-up, the LO pair's stress at +3 dBm of LO, the common-mode stability, the offset's spread, and the drawn blocks' own rows) are met as well, and the datasheet lists them.
 
-The macro was redesigned for the stretch rows after measuring the earlier design (doc/notes/stretch-measurements-landed.md). The noise estimate now takes the mixer's output resistance from the running whole circuit, 193 to 216 ohm a side in the run above (190 to 254 ohm on the earlier design) rather than the 1 kohm assumed before, which left room to lower the pre-amplifier's gain. The LO buffers hold near 0.6 V at the switch gates from a flat reference current, the IF buffer's range follows |Vtp|, and the pre-amplifier's gain no longer drops at slow_hot.
+The macro was redesigned for the stretch rows after measuring the earlier design (doc/notes/stretch-measurements-landed.md). The noise estimate now takes the mixer's output resistance from the running whole circuit, 193 to 216 ohm a side in the run above (190 to 254 ohm on the earlier design) rather than the 1 kohm assumed before, and that room was spent on a lower pre-amplifier gain. The LO buffers hold near 0.6 V at the switch gates from a flat reference current, the IF buffer's range follows |Vtp|, and the pre-amplifier's gain no longer drops at slow_hot.
 
 ### 2.2 CI time
 
-The run took 21 min 2 s of wall time and 146.3 CPU minutes of user time (0.7 of system time). Its parts are listed below.
+The run took 22 min 29 s of wall time and 157.0 CPU minutes of user time (0.7 of system time). Its parts are listed below.
 
 | part | wall time (s) | CPU time, user (s) |
 |---|---|---|
-| packages, layout and build/venv | 13 | |
-| signoff/if_buffer.toml | 80 | 335 |
-| signoff/mixer_core.toml | 46 | 183 |
-| signoff/rakora.toml | 1056 | 8180 |
-| project tests | 65 | 64 |
+| packages, layout and build/venv | 17 | |
+| signoff/if_buffer.toml | 89 | 359 |
+| signoff/mixer_core.toml | 47 | 201 |
+| signoff/rakora.toml | 1139 | 8789 |
+| project tests | 57 | 56 |
 
-The longest bench is conv, which took 806 to 843 s a corner in that run, the four corners side by side with the sparam and noise runs of every corner (331 to 391 s each) and the 21 idle runs. The faults check took 22 s.
+The longest bench is conv, which took 894 to 917 s a corner in that run, the four corners side by side with the sparam and noise runs of every corner (334 to 415 s each) and the 21 idle runs. The faults check took 23 s.
 
-The budget below takes each configuration's measured CPU time with 20 % of margin, and counts four more configurations of kind analog for the drawn blocks to come, each at the 183 CPU seconds of signoff/mixer_core.toml.
+The budget below takes each configuration's measured CPU time with 20 % of margin, and counts four more configurations of kind analog for the drawn blocks to come, each at the 201 CPU seconds of signoff/mixer_core.toml.
 
 | part | measured (min) | budget (min) |
 |---|---|---|
-| signoff/rakora.toml | 136.3 | 163.6 |
-| signoff/if_buffer.toml | 5.6 | 6.7 |
-| signoff/mixer_core.toml | 3.0 | 3.7 |
-| project tests, packages and layout | 1.3 | 1.5 |
-| four drawn blocks to come | | 14.6 |
-| total | 146.3 | 190.1 |
+| signoff/rakora.toml | 146.5 | 175.8 |
+| signoff/if_buffer.toml | 6.0 | 7.2 |
+| signoff/mixer_core.toml | 3.4 | 4.0 |
+| project tests, packages and layout | 1.2 | 1.5 |
+| four drawn blocks to come | | 16.1 |
+| total | 157.0 | 204.6 |
 
-The budget leaves about 10 CPU minutes of the 200, so the drawing of the other blocks must pay for its own rows with little to spare. The earlier design's rakora configuration took 117.4 CPU minutes on a slower machine (Intel Xeon at 2.0 GHz), where one of its whole-circuit runs took 237 s against 189 s here, so the redesign made that configuration about 45 % heavier. On a machine 1.5 times slower than this one the run would take near 32 minutes and 219 CPU minutes, past the budget, and on a 2-core machine of this speed near 75 minutes of wall time, inside CI's 120. An earlier clean-clone run of the same circuit and benches (commit 2a8747c) took 22 min 7 s and 151.9 CPU minutes, with the same figures in every configuration.
+The measured run is inside the 200 CPU minutes, but with 20 % of margin and the four drawn blocks to come the budget is 4.6 minutes over, so the drawing of the other blocks must come with savings elsewhere. The same machine is not steady from run to run: a clean-clone run of commit 0057e71, whose circuit and benches differ only in the noise bench's gain, took 21 min 2 s and 146.3 CPU minutes, a budget of 190.1. The earlier design's rakora configuration took 117.4 CPU minutes on a slower machine (Intel Xeon at 2.0 GHz), where one of its whole-circuit runs took 237 s against 189 s here, so the redesign made that configuration about 45 % heavier. On a machine 1.5 times slower than this one the run would take near 34 minutes and 236 CPU minutes, past the budget, and on a 2-core machine of this speed near 80 minutes of wall time, inside CI's 120.
 
 ### 2.3 Mismatch
 

@@ -18,4 +18,4 @@ The three design points below were each run at tt with single tones of -40 and -
 | flat LO swing, landed pre-amplifier | 0.59 | 14.6 | 0.41 | 0.96 |
 | flat LO swing, pre-amplifier at 12.1 dB | 0.59 | 12.1 | 0.29 | 0.53 |
 
-A higher gate bias code lowers it by about 0.1 dB (codes 4 to 10 gave 0.95 to 0.86 dB at the second point), at a cost in gain that the trim does not take. The pre-amplifier's gain is near the noise figure's floor at slow_hot (10.55 dB against 12 dB), and more LO swing breaks the stress rows, so the share stays in signoff/pending.
+A higher gate bias code lowers it by about 0.1 dB (codes 4 to 10 gave 0.95 to 0.86 dB at the second point), at a cost in gain that the trim does not take. The pre-amplifier's gain sits at the noise figure's floor at slow_hot (12.04 dB against 12 dB, doc/notes/noise-stand-in-gain.md), and more LO swing breaks the stress rows, so the share stays in signoff/pending.

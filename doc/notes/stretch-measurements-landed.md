@@ -12,7 +12,7 @@ Every figure below comes from `signoff sim` runs of 2026-12-21 on the design of 
 
 ## 2. Mixer output resistance
 
-The noise bench injects 2 uA at 400 MHz into the IF nodes of the running whole circuit and takes the real part of their admittance. The resistance is 209.5, 253.6, 219.9 and 190.5 ohm a side at tt, slow_cold, slow_hot and fast_hot, a fifth of the 1 kohm that the estimate assumed. It agrees with the 300 MHz figure of the sign-off run, because about 470 fF at the IF node with 210 ohm puts the mixer's pole near 1.6 GHz. The estimate now takes the simulated resistance for the mixer's noise and still takes the IF buffer's own .noise from it. The DSB noise figure becomes 6.63, 7.56, 9.24 and 7.20 dB, against 8.99, 9.80, 11.77 and 9.86 dB with 1 kohm, so the noise row leaves about 2.8 dB of room at slow_hot for a lower pre-amplifier gain.
+The noise bench injects 2 uA at 400 MHz into the IF nodes of the running whole circuit and takes the real part of their admittance. The resistance is 209.5, 253.6, 219.9 and 190.5 ohm a side at tt, slow_cold, slow_hot and fast_hot, a fifth of the 1 kohm that the estimate assumed. It agrees with the 300 MHz figure of the sign-off run, because about 470 fF at the IF node with 210 ohm puts the mixer's pole near 1.6 GHz. The estimate now takes the simulated resistance for the mixer's noise and still takes the IF buffer's own .noise from it. The DSB noise figure becomes 6.63, 7.56, 9.24 and 7.20 dB, against 8.99, 9.80, 11.77 and 9.86 dB with 1 kohm. Both sets still took the source's gain to the collectors from a stand-in load that was later found stale, and read low by about 1.5 dB (doc/notes/noise-stand-in-gain.md).
 
 ## 3. Stage gain and compression
 
