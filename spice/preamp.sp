@@ -85,8 +85,8 @@ XPNN  RFCP  VSS   cparasitic  c=0.9f                       $ bottom plate, 10%
 
 XLCP  VDD   RFCP  coil24  l=0.50n                          $ collector tank
 XLCN  VDD   RFCN  coil24  l=0.50n                          $ same as XLCP
-XRDP  VDD   RFCP  VSS   rppd  w=8u  l=2.85u  b=0           $ 100 ohm de-Q, sets 12 dB with the LO on
-XRDN  VDD   RFCN  VSS   rppd  w=8u  l=2.85u  b=0           $ same as XRDP
+XRDP  VDD   RFCP  VSS   rppd  w=8u  l=3.43u  b=0           $ 120 ohm de-Q, 12.6 dB with the LO on, NF under 12 dB at slow_hot
+XRDN  VDD   RFCN  VSS   rppd  w=8u  l=3.43u  b=0           $ same as XRDP
 XPCP  RFCP  VSS   cparasitic  c=15f                        $ collector wiring
 XPCN  RFCN  VSS   cparasitic  c=15f                        $ collector wiring
 
