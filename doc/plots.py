@@ -184,6 +184,42 @@ def compression(signoff, check, out):
     figure.savefig(out / "compression.png", dpi=110)
 
 
+# Design points of the pre-amplifier's collector de-Q, as recorded in
+# doc/design_points.csv from the runs that its header names.
+def trade(out):
+    path = ROOT / "doc" / "design_points.csv"
+    if not path.exists():
+        raise MissingRun(f"no {path}")
+    with path.open() as stream:
+        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    figure, axes = plt.subplots(figsize=(5.0, 3.4))
+    for corner in CORNERS:
+        points = sorted((float(row["de_q_ohm"]), float(row["nf_dsb_db"]), float(row["p1db_dbm"]))
+                        for row in rows if row["corner"] == corner)
+        if not points:
+            raise MissingRun(f"no design point at {corner} in {path}")
+        axes.plot([nf for _, nf, _ in points], [p1db for _, _, p1db in points], "o-",
+                  color=COLOURS[corner], label=corner, markersize=3)
+        kept = [(float(row["nf_dsb_db"]), float(row["p1db_dbm"]))
+                for row in rows if row["corner"] == corner and row["kept"] == "1"]
+        axes.plot(*zip(*kept), "o", color=COLOURS[corner], fillstyle="none", markersize=8)
+        if corner == "slow_hot":
+            for ohm, nf, p1db in points:
+                axes.annotate(f"{ohm:.0f}", (nf, p1db), fontsize=6, xytext=(3, 3),
+                              textcoords="offset points")
+    axes.axvline(12, color="gray", linestyle="--", linewidth=0.8)
+    axes.axhline(-15, color="gray", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("DSB noise figure, estimate (dB)")
+    axes.set_ylabel("input P1dB, model (dBm)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title("P1dB against NF, collector de-Q 100 to 130 ohm (o kept, labels ohm)",
+                   fontsize=8)
+    footnote(figure, path)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "trade.png", dpi=110)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description="Datasheet curves")
     parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "rakora")
@@ -196,6 +232,7 @@ def main(arguments):
         gain_against_if(options.signoff, options.out)
         s11(options.signoff, options.out)
         compression(options.signoff, options.check if options.check.exists() else None, options.out)
+        trade(options.out)
     except (MissingRun, KeyError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
