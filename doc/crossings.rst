@@ -52,7 +52,11 @@ tree holding the circuit and benches of commit 2a8747c. The mixer core and
 the IF buffer are simulated from their extracted layouts, and the other
 blocks from their schematics. The mixer core has no supply pin, so it has no
 low-supply case. The LO buffer's bench runs at +3 dBm of LO, the level of
-its stress rows.
+its stress rows. The pre-amplifier's figures in section 2 come from a later
+run of its bench alone at the same four cases (`signoff sim
+benches/crossings.toml preamp_block`, as `make crossings` runs it, on
+2026-12-21 at commit 08338a2), after its collector de-Q was raised from 100
+to 120 ohm; no other block changed.
 
 One case misses a row. At slow_cold_bcs the LO pair's peak Vds at +3 dBm of
 LO reaches 1.557 V against the 1.5 V that the rows lo_stress_vds and
@@ -90,40 +94,40 @@ drawn mixer core driven by the two LO buffers. Its figures are listed below.
      - 8.36
      - 8.13
    * - gain at 24.1 GHz, LO on (dB)
-     - 11.7
-     - 11.7
-     - 11.1
-     - 11.4
+     - 12.1
+     - 12.4
+     - 11.6
+     - 12.0
    * - compression at -15 dBm (dB)
      - 0.04
-     - 0.02
      - 0.01
-     - -0.00
+     - 0.01
+     - -0.01
    * - S11 at 24 GHz, LO on (dB)
-     - -16.5
-     - -18.6
-     - -16.4
-     - -21.1
+     - -16.9
+     - -20.3
+     - -16.6
+     - -23.3
    * - worst S11 22 to 26 GHz, LO off (dB)
      - -12.5
-     - -11.7
+     - -12.3
      - -12.5
-     - -12.4
+     - -13.0
    * - least mu, differential
-     - 1.217
-     - 1.215
-     - 1.217
-     - 1.215
-   * - least mu, common mode
-     - 1.215
-     - 1.214
+     - 1.218
      - 1.216
-     - 1.214
+     - 1.218
+     - 1.216
+   * - least mu, common mode
+     - 1.217
+     - 1.216
+     - 1.217
+     - 1.216
    * - peak Vce at -15 dBm (V)
-     - 1.20
-     - 1.22
-     - 1.42
-     - 1.20
+     - 1.21
+     - 1.23
+     - 1.43
+     - 1.21
 
 3. LO buffer
 ============

@@ -117,7 +117,7 @@ because ngspice has no periodic noise analysis.
 
 Unless a row says otherwise, the figures come from run A, `bash .ci/run`
 (`make check`, the sign-off of every configuration in signoff/) on a clean
-clone of commit 9983e08 on 2026-12-21, in which all three configurations
+clone of commit 8104253 on 2026-12-21, in which all three configurations
 gave SIGNOFF PASS. The offset and leakage rows are the worst of 20
 fixed-seed mismatch samples at tt, at the stored code.
 
@@ -129,16 +129,16 @@ The rows of the specification, with their limits, are listed below.
 ==========================  =======================  =====  =========  ========  ========  =========  ======
 Row                         Limit                    tt     slow_cold  slow_hot  fast_hot  View       Status
 ==========================  =======================  =====  =========  ========  ========  =========  ======
-gain_typical (dB)           at least 0 at tt         7.19                                  extracted  met
-gain (dB)                   at least -3              7.19   8.14       5.23      4.93      extracted  met
-gain_300mhz (dB)            at least -3              -0.36  -0.44      -0.46     -0.29     extracted  met
+gain_typical (dB)           at least 0 at tt         7.80                                  extracted  met
+gain (dB)                   at least -3              7.80   8.65       5.75      5.66      extracted  met
+gain_300mhz (dB)            at least -3              -0.38  -0.45      -0.47     -0.32     extracted  met
 model_gain (dB)             at most 1                0.13   0.10       0.07      0.14      model      met
-p1db, stretch (dBm)         at least -15             -13.5  -13.8      -13.3     -13.5     model      met
-s11 (dB)                    at most -10              -15.1  -12.8      -12.2     -13.2     extracted  met
-stability                   at least 1               1.215  1.216      1.216     1.214     schematic  met
-noise_figure, stretch (dB)  at most 12               9.04   8.32       12.04     10.64     estimate   unmet
-offset (mV)                 at most 15, 20 samples   2.24                                  extracted  met
-lo2_leakage (dBm)           at most -40, 20 samples  -73.8                                 extracted  met
+p1db, stretch (dBm)         at least -15             -14.1  -14.3      -13.8     -14.2     model      met
+s11 (dB)                    at most -10              -16.0  -13.0      -12.3     -14.0     extracted  met
+stability                   at least 1               1.216  1.217      1.217     1.216     schematic  met
+noise_figure, stretch (dB)  at most 12               8.50   7.83       11.47     10.01     estimate   met
+offset (mV)                 at most 15, 20 samples   2.23                                  extracted  met
+lo2_leakage (dBm)           at most -40, 20 samples  -73.7                                 extracted  met
 supply_power (mW)           at most 48 at tt         17.3                                  extracted  met
 startup (%)                 at most 5                0.00   0.00       0.00      0.00      schematic  met
 ==========================  =======================  =====  =========  ========  ========  =========  ======
@@ -153,13 +153,13 @@ Edwards-Sinsky mu of the schematic pre-amplifier from 1 to 100 GHz. The
 startup row holds the bias reference current 10 us after a 10 us supply ramp
 against its settled value.
 
-The stretch row p1db is met at every corner. The stretch row noise_figure
-misses at slow_hot by 0.04 dB and stands in signoff/pending. The estimate
+Both stretch rows are met at every corner. The noise figure estimate
 refers the mixer's and IF buffer's noise to the input through the running
-circuit's own gain from the source to the IF output. The gain is shared out
-for range rather than for size: about 11.3 to 12.1 dB in the pre-amplifier, -4.4 to
--6.2 dB in the mixer and -0.5 to +1.0 dB in the IF buffer (section 5.5), so
-the macro gives 4.9 to 8.1 dB.
+circuit's own gain from the source to the IF output, and the two rows trade
+through the pre-amplifier's gain (section 5.8). The gain is shared out for
+range rather than for size: 11.85 to 12.69 dB in the pre-amplifier, -4.4 to
+-6.2 dB in the mixer and -0.5 to +0.9 dB in the IF buffer (section 5.5), so
+the macro gives 5.7 to 8.7 dB.
 
 5.3 Rows of the project
 -----------------------
@@ -169,18 +169,18 @@ The project holds the rows below as well.
 ======================  =====================  =====  =========  ========  ========  ===============
 Row                     Limit                  tt     slow_cold  slow_hot  fast_hot  View
 ======================  =====================  =====  =========  ========  ========  ===============
-gain_below (dB)         at least -3            7.17   8.13       5.21      4.94      extracted
-gain_above (dB)         at least -3            7.16   8.11       5.16      4.79      extracted
-gain_stored (dB)        at least -3            7.19   8.13       5.21      4.93      extracted
+gain_below (dB)         at least -3            7.78   8.65       5.73      5.68      extracted
+gain_above (dB)         at least -3            7.77   8.62       5.68      5.52      extracted
+gain_stored (dB)        at least -3            7.80   8.65       5.73      5.66      extracted
 trim_code               3 to 12                6      7          7         6         model
 gate_step (mV)          15 to 30               21.97  15.32      24.70     29.39     model, schematic DAC
-gate_law (mV)           at most 3              0.001  0.001      0.014     0.020     model, schematic DAC
+gate_law (mV)           at most 3              0.001  0.001      0.014     0.019     model, schematic DAC
 startup_band (%)        -15 to 15              -0.8   -6.5       -4.5      3.4       schematic
 startup_flat (%)        at most 5              0.00   0.00       0.00      0.00      schematic
 lo_stress_vds (V)       at most 1.5                                        1.471     schematic LO buffer
 lo_stress_vdg (V)       at most 1.5                                        1.105     schematic LO buffer
-stability_common_mode   at least 1             1.215  1.216      1.216     1.214     schematic
-offset_sigma (mV)       at most 5, 20 samples  0.91                                  extracted
+stability_common_mode   at least 1             1.216  1.217      1.217     1.216     schematic
+offset_sigma (mV)       at most 5, 20 samples  0.92                                  extracted
 mixer_core_gain (dB)    at least -9            -7.11  -7.76      -6.87     -7.15     extracted block
 if_buffer_gain (dB)     -1 to 1                0.14   0.77       -0.19     -0.62     extracted block
 if_buffer_compression   at least 0.25 V        0.353  0.403      0.335     0.274     extracted block
@@ -218,10 +218,10 @@ LO swing at the switch gates (V)               0.59   0.58       0.53      0.54
 peak Vds of the LO pair (V)                    1.38   1.34       1.25      1.32
 peak Vdg of the LO pair (V)                    0.94   0.89       0.86      0.91
 mean gate bias over the window (V)             0.501  0.572      0.542     0.442
-S11 with the LO off (dB)                       -14.5  -11.7      -11.4     -12.7
-pre-amplifier noise figure (dB)                2.63   2.39       3.58      2.94
-mixer gain, collectors to IF output (dB)       -4.98  -4.00      -6.36     -6.90
-mixer output resistance, a side (ohm)          193    196        216       196
+S11 with the LO off (dB)                       -15.1  -11.7      -11.3     -13.3
+pre-amplifier noise figure (dB)                2.57   2.33       3.50      2.87
+mixer gain, collectors to IF output (dB)       -4.97  -3.99      -6.35     -6.88
+mixer output resistance, a side (ohm)          195    198        217       198
 =============================================  =====  =========  ========  ========
 
 The LO and gate bias figures are taken in the conv bench at the trimmed
@@ -242,19 +242,23 @@ compression at -15 dBm against the -40 dBm tone at the same corner and code
 Corner     preamp  mixer  buffer  total  total at      preamp        mixer         buffer
            -40     -40    -40     -40    -15 dBm       compression   compression   compression
 =========  ======  =====  ======  =====  ===========  ============  ============  ============
-tt         12.10   -5.01  0.27    7.22   6.53         0.01          0.53          0.12
-slow_cold  11.96   -4.46  0.88    8.15   7.49         0.07          0.48          0.09
-slow_hot   11.34   -5.83  -0.04   5.24   4.65         0.02          0.49          0.08
-fast_hot   11.76   -6.24  -0.49   4.96   4.18         -0.01         0.59          0.18
+tt         12.69   -4.99  0.27    7.83   7.02          0.00          0.63          0.14
+slow_cold  12.46   -4.44  0.88    8.66   7.91          0.06          0.56          0.11
+slow_hot   11.85   -5.81  -0.03   5.77   5.07          0.01          0.58          0.10
+fast_hot   12.49   -6.23  -0.49   5.70   4.77          -0.02         0.71          0.21
 =========  ======  =====  ======  =====  ===========  ============  ============  ============
 
-At -20 dBm the totals compress by 0.22, 0.20, 0.19 and 0.24 dB. The mixer
-takes most of the compression, 0.48 to 0.59 dB against the 0.3 dB that its
-share of the budget allows, and stands in signoff/pending. The model's level
-sweep at the trimmed code (run A) gives 0.21 and 0.70 dB at -20 and -15 dBm
-at tt and 0.25 and 0.77 dB at slow_cold, within 0.1 dB of the transistors.
-Note that the model's levels are the power at the port, which reads 0.5 to
-0.9 dB under the available power of these runs because the input is not an
+At -20 dBm the totals compress by 0.26, 0.24, 0.22 and 0.29 dB, and at -15
+dBm by 0.81, 0.76, 0.69 and 0.93 dB. The mixer takes most of the
+compression, 0.56 to 0.71 dB against the 0.3 dB that its share of the budget
+allows, and stands in signoff/pending. The pre-amplifier's gain of 11.85 to
+12.69 dB is the one that the noise figure needs at slow_hot (section 5.8),
+so the stage sum runs past the 0.7 dB of the budget at three corners while
+the p1db row keeps 0.7 dB of margin. The model's level sweep at the trimmed
+code (run A) gives 0.24 and 0.81 dB at -20 and -15 dBm at tt and 0.28 and
+0.86 dB at slow_cold, within 0.1 dB of the transistors.
+Note that the model's levels are the power at the port, which reads 0.3 to
+1.3 dB under the available power of these runs because the input is not an
 exact match. The landed design before this redesign compressed by 4.1 dB at
 -15 dBm at tt, 2.4 dB of it in the IF buffer (doc/notes/stretch-measurements-landed.md).
 
@@ -268,11 +272,11 @@ from 100 ohm, is listed below in dB with the swing at the switch gates
 =========  ======  =====  ======  ===================
 Corner     -3 dBm  0 dBm  +3 dBm  gate swing (V)
 =========  ======  =====  ======  ===================
-tt         6.42    7.19   7.54    0.48, 0.59, 0.66
-slow_cold  7.65    8.14   8.26    0.50, 0.58, 0.61
+tt         7.03    7.80    8.15   0.48, 0.59, 0.66
+slow_cold  8.16    8.65    8.77   0.50, 0.58, 0.61
 =========  ======  =====  ======  ===================
 
-The gain moves by -0.77 and +0.35 dB at tt and by -0.49 and +0.12 dB at
+The gain moves by -0.77 and +0.34 dB at tt and by -0.49 and +0.12 dB at
 slow_cold. At +3 dBm at fast_hot the LO pair's peak Vds is 1.471 V and its
 peak Vdg 1.106 V, with 0.64 V at the switch gates, inside the 1.5 V that the
 rows lo_stress_vds and lo_stress_vdg hold.
@@ -289,20 +293,51 @@ code 6).
 ===============  =====================  ===============  ===============  ======================  ===============
 Available (dBm)  pre-amplifier Vce (V)  LO pair Vds (V)  LO pair Vdg (V)  switch gate-source (V)  gain after (dB)
 ===============  =====================  ===============  ===============  ======================  ===============
--10              1.572                  1.324            0.921            1.19                    -0.003
--9               1.606                  1.325            0.922            1.22                    -0.006
--8               1.643                  1.326            0.923            1.25                    -0.006
--5               1.762                  1.333            0.928            1.34                    -0.017
-0                1.990                  1.352            0.946            1.55                    -0.024
+-11              1.566                  1.324            0.921            1.19                    -0.004
+-10              1.600                  1.325            0.922            1.21                    -0.005
+-9               1.638                  1.326            0.923            1.24                    -0.009
+-8               1.679                  1.328            0.924            1.27                    -0.007
+-5               1.811                  1.333            0.929            1.37                    -0.016
+0                2.068                  1.352            0.946            1.59                    -0.028
 ===============  =====================  ===============  ===============  ======================  ===============
 
-The pre-amplifier's collector sets the limit: its peak Vce passes the
-model's vce_max of 1.6 V between -10 and -9 dBm. The absolute maximum RF
-input is therefore -10 dBm available from 100 ohm. The switch gate-source
+The pre-amplifier's collector sets the limit: its peak Vce reaches the
+model's vce_max of 1.6 V at -10 dBm (1.59998 V), with no margin. The absolute
+maximum RF input is therefore stated as -11 dBm available from 100 ohm
+(1.566 V). It was -10 dBm with the 100 ohm de-Q of the earlier design, whose
+pre-amplifier gave 0.6 dB less gain. The switch gate-source
 column is an upper bound, from each gate to the lowest terminal of its quad.
 The last column is the gain 1 to 5 ns after the burst against a run with
 the small tone alone, so the gain is back within 0.03 dB 1 ns after a 0 dBm
 burst.
+
+5.8 Noise figure against compression
+------------------------------------
+
+The pre-amplifier's collector de-Q sets its gain, and with it the trade of
+the two stretch rows: more gain refers the mixer's and IF buffer's noise to
+a lower level at the input and drives the mixer harder. The design points
+below differ only in that resistor (run E, and for 100 ohm the clean-clone
+sign-off run of commit 9983e08, 2026-12-21). Each cell gives the worst
+corner, slow_hot for the noise figure and slow_cold or fast_hot for P1dB;
+doc/design_points.csv holds every corner and doc/figures/trade.png draws
+them (section 7).
+
+========  ===================  ==================  ===============  ===============
+De-Q      NF, worst (dB)       P1dB, worst (dBm)   gain, tt (dB)    S11, worst (dB)
+========  ===================  ==================  ===============  ===============
+100 ohm   12.04, slow_hot      -13.8, slow_cold    7.19             -12.2
+110 ohm   11.75, slow_hot      -14.04, slow_cold   7.50             -12.2
+120 ohm   11.47, slow_hot      -14.31, slow_cold   7.80             -12.3
+130 ohm   11.23, slow_hot      -14.55, fast_hot    8.06             -12.3
+========  ===================  ==================  ===============  ===============
+
+Each 10 ohm lowers the noise figure at slow_hot by 0.24 to 0.29 dB and the
+worst P1dB by 0.24 to 0.27 dB. The circuit keeps 120 ohm, which leaves 0.53 dB
+of margin on the noise figure and 0.69 dB on P1dB, the most that both rows
+keep at once among these points, and a pre-amplifier gain of 11.85 to
+12.69 dB, inside the 1.5 dB spread and the 13 dB ceiling of the stage
+budget (run B). The 120 ohm figures are those of run A as well.
 
 6. Gate bias trim
 =================
@@ -362,10 +397,10 @@ are listed below in dB.
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ====
 Corner         0      1      2      3      4      5      6      7      8      9     10     11     12     13     14     15  Code
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ====
-tt          5.79   6.22   6.60   6.92   7.14   7.27   7.32   7.30   7.21   7.08   6.90   6.67   6.38   6.04   5.65   5.22     6
-slow_cold   7.24   7.49   7.72   7.91   8.07   8.17   8.22   8.24   8.23   8.19   8.12   8.03   7.91   7.76   7.59   7.40     7
-slow_hot    2.20   3.04   3.77   4.36   4.81   5.10   5.26   5.30   5.26   5.12   4.91   4.62   4.25   3.80   3.28   2.69     7
-fast_hot    2.40   3.24   3.94   4.50   4.87   5.05   5.06   4.94   4.68   4.32   3.85   3.28   2.61   1.82   0.92  -0.10     6
+tt          6.40   6.83   7.21   7.52   7.75   7.88   7.93   7.91   7.83   7.69   7.51   7.28   6.99   6.64   6.24   5.81     6
+slow_cold   7.74   7.99   8.22   8.42   8.57   8.68   8.73   8.75   8.74   8.70   8.64   8.55   8.43   8.28   8.11   7.92     7
+slow_hot    2.74   3.57   4.29   4.88   5.32   5.61   5.77   5.82   5.78   5.64   5.43   5.14   4.77   4.31   3.78   3.19     7
+fast_hot    3.17   4.00   4.70   5.25   5.61   5.79   5.80   5.67   5.42   5.05   4.57   3.99   3.30   2.50   1.58   0.53     6
 =========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ====
 
 The whole circuit at the same codes (extracted, run A) is given below in dB.
@@ -373,10 +408,10 @@ The whole circuit at the same codes (extracted, run A) is given below in dB.
 =========  ==========  ============  ==========
 Corner     code below  trimmed code  code above
 =========  ==========  ============  ==========
-tt         7.17        7.19          7.16
-slow_cold  8.13        8.14          8.11
-slow_hot   5.21        5.23          5.16
-fast_hot   4.94        4.93          4.79
+tt         7.78        7.80          7.77
+slow_cold  8.65        8.65          8.62
+slow_hot   5.73        5.75          5.68
+fast_hot   5.68        5.66          5.52
 =========  ==========  ============  ==========
 
 No whole-circuit sweep of every code was run on this design. The sweep of
@@ -417,7 +452,16 @@ the model.
    A, and the crosses are the whole circuit (extracted) at three single-tone
    levels, from run B.
 
-The model's input P1dB at tt is -13.5 dBm (run A), against -21.3 dBm for
+.. figure:: figures/trade.png
+
+   Input P1dB (model) against the DSB noise figure (estimate) at each corner
+   for collector de-Q resistors of 100, 110, 120 and 130 ohm, from
+   doc/design_points.csv (run E, and the clean-clone sign-off run of commit
+   9983e08 for 100 ohm).
+   The open circles mark the kept design, and the dashed lines the two
+   stretch limits.
+
+The model's input P1dB at tt is -14.1 dBm (run A), against -21.3 dBm for
 the design before the redesign (model, its sign-off run at commit 97cf6aa).
 
 8. Layout
@@ -463,15 +507,20 @@ The runs that made the figures of this datasheet are listed below.
 Run    Command
 =====  ==========================================================================
 A      `time bash .ci/run` (`make check`) with an empty HOME on a clean clone of
-       commit 9983e08, 2026-12-21, the sign-off of every configuration in signoff/
+       commit 8104253, 2026-12-21, the sign-off of every configuration in signoff/
 B      `make compression` (the sweep bench at the trimmed code of each corner,
-       single tones of -40, -20 and -15 dBm), 2026-12-21, on commit 32c5b4d
+       single tones of -40, -20 and -15 dBm), 2026-12-21, on commit 08338a2
 C      `make lo_drive` (the sweep bench at -3, 0 and +3 dBm of LO at tt and
-       slow_cold, and +3 dBm at fast_hot), 2026-12-21, on commit 32c5b4d
+       slow_cold, and +3 dBm at fast_hot), 2026-12-21, on commit 08338a2
 D      `signoff sim signoff/rakora.toml overdrive --corner fast_hot --at code=6
-       --at abig=0.1414,0.1587,0.1781,0.2515,0.4472`, 2026-12-21, on commit
-       32c5b4d
+       --at abig=0.1260,0.1414,0.1587,0.1781,0.2515,0.4472`, 2026-12-21, on
+       commit 08338a2
+E      `signoff sim signoff/rakora.toml conv`, `noise` and `sparam` at each
+       corner, 2026-12-21, on copies of commit 052eacb whose only change is
+       the length of the pre-amplifier's de-Q rppd (3.12, 3.43 and 3.73 um for
+       110, 120 and 130 ohm); the 120 ohm copy holds the circuit of commit
+       08338a2
 =====  ==========================================================================
 
-Runs B, C and D were made in a working tree holding the circuit and the
-benches of commit 32c5b4d, which are unchanged at the commit of run A.
+Runs B, C and D were made in a working tree at commit 08338a2, whose circuit
+and benches are unchanged at the commit of run A.

@@ -251,12 +251,14 @@ their own id, until that work lands.
      - Fixed. The noise bench injects a small current at the IF nodes of
        the running whole circuit and takes the mixer's output resistance,
        190 to 255 ohm a side, for the estimate in place of 1 kohm. The
-       pre-amplifier was brought to about 11.3 to 12.1 dB at every corner,
-       the LO swing to near 0.6 V and the IF buffer's range to 0.27 V, so
-       the stages compress by 0.69 dB in sum at -15 dBm at tt.
-     - noise.mixer_rout_ohm and the noise_figure row (12.04 dB at
-       slow_hot, 0.04 dB over, in signoff/pending);
-       `make compression` at every corner; the p1db row (-13.3 to -13.8
+       pre-amplifier was brought to 11.85 to 12.69 dB at every corner by a
+       120 ohm collector de-Q, chosen from four design points of P1dB
+       against NF (datasheet section 5.8), the LO swing to near 0.6 V and
+       the IF buffer's range to 0.27 V, so the stages compress by 0.69 to
+       0.93 dB in sum at -15 dBm.
+     - noise.mixer_rout_ohm and the noise_figure row (11.47 dB at
+       slow_hot, met, run A of the datasheet);
+       `make compression` at every corner; the p1db row (-13.77 to -14.31
        dBm, model).
    * - DR19
      - An IF output level I R_L that follows absolute temperature cannot
@@ -293,7 +295,7 @@ their own id, until that work lands.
        (-10.4 dB at slow_hot) would reach -9.7 dB with one such wire and
        -8.7 dB with two.
      - serious
-     - The S11 margin was raised before drawing, to -12.2 dB at the worst
+     - The S11 margin was raised before drawing, to -12.3 dB at the worst
        corner. Every wire in the base and emitter paths is to be counted at
        both coil ends, and sparam run with the estimates at 0.5 and 1.5
        times, when the pre-amplifier is drawn. Not built yet.

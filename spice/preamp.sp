@@ -85,7 +85,7 @@ XPNN  RFCP  VSS   cparasitic  c=0.9f                       $ bottom plate, 10%
 
 XLCP  VDD   RFCP  coil24  l=0.50n                          $ collector tank
 XLCN  VDD   RFCN  coil24  l=0.50n                          $ same as XLCP
-XRDP  VDD   RFCP  VSS   rppd  w=8u  l=3.43u  b=0           $ 120 ohm de-Q, 12.6 dB with the LO on, NF under 12 dB at slow_hot
+XRDP  VDD   RFCP  VSS   rppd  w=8u  l=3.43u  b=0           $ 120 ohm de-Q, 12.7 dB at tt with the LO on, NF under 12 dB at slow_hot
 XRDN  VDD   RFCN  VSS   rppd  w=8u  l=3.43u  b=0           $ same as XRDP
 XPCP  RFCP  VSS   cparasitic  c=15f                        $ collector wiring
 XPCN  RFCN  VSS   cparasitic  c=15f                        $ collector wiring

@@ -30,7 +30,7 @@ The two switch quads are in series (Kodkani and Larson, Section II-A). A path fr
 
 ## 2. Results
 
-The figures in this section come from one run of the test command, `time bash .ci/run`, on a clean clone of commit 9983e08 with an empty HOME, on 2026-12-21 on an 8-core machine (AMD EPYC). All three configurations gave SIGNOFF PASS and the project's tests gave 146 passed and 0 failed. The datasheet, section 5, lists every row with the same run.
+The figures in this section come from one run of the test command, `time bash .ci/run`, on a clean clone of commit 8104253 with an empty HOME, on 2026-12-21 on an 8-core machine (AMD EPYC). All three configurations gave SIGNOFF PASS and the project's tests gave 146 passed and 0 failed. The datasheet, section 5, lists every row with the same run.
 
 ### 2.1 Specification rows
 
@@ -38,56 +38,56 @@ The specification's rows are listed below, at the trimmed code of each corner (6
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | view |
 |---|---|---|---|---|---|---|
-| gain_typical, gain (dB) | at least 0 at tt, -3 at every corner | 7.19 | 8.14 | 5.23 | 4.93 | extracted |
-| gain_300mhz (dB) | at least -3 | -0.36 | -0.44 | -0.46 | -0.29 | extracted |
+| gain_typical, gain (dB) | at least 0 at tt, -3 at every corner | 7.80 | 8.65 | 5.75 | 5.66 | extracted |
+| gain_300mhz (dB) | at least -3 | -0.38 | -0.45 | -0.47 | -0.32 | extracted |
 | model_gain (dB) | at most 1 | 0.13 | 0.10 | 0.07 | 0.14 | model against extracted |
-| s11 (dB) | at most -10 | -15.1 | -12.8 | -12.2 | -13.2 | schematic pre-amplifier, extracted core, LO on |
-| stability | at least 1 | 1.215 | 1.216 | 1.216 | 1.214 | schematic pre-amplifier |
-| offset (mV) | at most 15, worst of 20 samples | 2.24 | | | | extracted |
-| lo2_leakage (dBm) | at most -40, worst of 20 samples | -73.8 | | | | extracted |
+| s11 (dB) | at most -10 | -16.0 | -13.0 | -12.3 | -14.0 | schematic pre-amplifier, extracted core, LO on |
+| stability | at least 1 | 1.216 | 1.217 | 1.217 | 1.216 | schematic pre-amplifier |
+| offset (mV) | at most 15, worst of 20 samples | 2.23 | | | | extracted |
+| lo2_leakage (dBm) | at most -40, worst of 20 samples | -73.7 | | | | extracted |
 | supply_power (mW) | at most 48 | 17.3 | | | | extracted |
 | startup (%) | at most 5 | 0.00 | 0.00 | 0.00 | 0.00 | schematic bias |
-| p1db, stretch (dBm) | at least -15 | -13.5 | -13.8 | -13.3 | -13.5 | model |
-| noise_figure, stretch (dB) | at most 12 | 9.04 | 8.32 | 12.04 | 10.64 | estimate from .noise, the running circuit's gain and the mixer's simulated output resistance |
+| p1db, stretch (dBm) | at least -15 | -14.09 | -14.31 | -13.77 | -14.23 | model |
+| noise_figure, stretch (dB) | at most 12 | 8.50 | 7.83 | 11.47 | 10.01 | estimate from .noise, the running circuit's gain and the mixer's simulated output resistance |
 
-Every binding row and the stretch row p1db are met. The stretch row noise_figure misses at slow_hot by 0.04 dB and stands in signoff/pending with its best figure. Until the last change the estimate took the source's gain to the collectors from a stale stand-in load and read 10.55 dB there (doc/notes/noise-stand-in-gain.md). The gain is shared out for range: about 11.3 to 12.1 dB in the pre-amplifier, -4.4 to -6.2 dB in the mixer and -0.5 to +1.0 dB in the IF buffer, so the stages compress by 0.60 to 0.78 dB in sum at -15 dBm (`make compression`, extracted core, the datasheet's run B). The mixer's share of that, 0.48 to 0.59 dB against 0.3 dB of the stage budget, stands in signoff/pending. The project's own rows (the gain at the neighbours of the trimmed code and at the stored code, the trimmed code, the gate bias law, the two reference cores' start-up, the LO pair's stress at +3 dBm of LO, the common-mode stability, the offset's spread, and the drawn blocks' own rows) are met as well, and the datasheet lists them.
+Every binding row and both stretch rows are met. The stretch rows pull against each other through the pre-amplifier's gain, which its collector de-Q sets: four design points of 100 to 130 ohm moved the noise figure at slow_hot from 12.04 to 11.23 dB and the worst P1dB from -13.8 to -14.55 dBm, and the circuit keeps 120 ohm, which leaves 0.53 dB of margin on the noise figure and 0.69 dB on P1dB (datasheet section 5.8, doc/notes/noise-figure-slow-hot.md). The gain is shared out for range: 11.85 to 12.69 dB in the pre-amplifier, -4.4 to -6.2 dB in the mixer and -0.5 to +0.9 dB in the IF buffer, so the stages compress by 0.69 to 0.93 dB in sum at -15 dBm (`make compression`, extracted core, the datasheet's run B). The mixer's share of that, 0.56 to 0.71 dB against 0.3 dB of the stage budget, stands in signoff/pending. The project's own rows (the gain at the neighbours of the trimmed code and at the stored code, the trimmed code, the gate bias law, the two reference cores' start-up, the LO pair's stress at +3 dBm of LO, the common-mode stability, the offset's spread, and the drawn blocks' own rows) are met as well, and the datasheet lists them.
 
-The macro was redesigned for the stretch rows after measuring the earlier design (doc/notes/stretch-measurements-landed.md). The noise estimate now takes the mixer's output resistance from the running whole circuit, 193 to 216 ohm a side in the run above (190 to 254 ohm on the earlier design) rather than the 1 kohm assumed before, and that room was spent on a lower pre-amplifier gain. The LO buffers hold near 0.6 V at the switch gates from a flat reference current, the IF buffer's range follows |Vtp|, and the pre-amplifier's gain no longer drops at slow_hot.
+The macro was redesigned for the stretch rows after measuring the earlier design (doc/notes/stretch-measurements-landed.md). The noise estimate now takes the mixer's output resistance from the running whole circuit, 195 to 217 ohm a side in the run above (190 to 254 ohm on the earlier design) rather than the 1 kohm assumed before, and that room was spent on a lower pre-amplifier gain. The LO buffers hold near 0.6 V at the switch gates from a flat reference current, the IF buffer's range follows |Vtp|, and the pre-amplifier's gain no longer drops at slow_hot.
 
 ### 2.2 CI time
 
-The run took 22 min 29 s of wall time and 157.0 CPU minutes of user time (0.7 of system time). Its parts are listed below.
+The run took 14 min 24 s of wall time and 100.9 CPU minutes of user time (0.4 of system time). Its parts are listed below.
 
 | part | wall time (s) | CPU time, user (s) |
 |---|---|---|
-| packages, layout and build/venv | 17 | |
-| signoff/if_buffer.toml | 89 | 359 |
-| signoff/mixer_core.toml | 47 | 201 |
-| signoff/rakora.toml | 1139 | 8789 |
-| project tests | 57 | 56 |
+| packages, layout and build/venv | 11 | |
+| signoff/if_buffer.toml | 50 | 214 |
+| signoff/mixer_core.toml | 27 | 115 |
+| signoff/rakora.toml | 732 | 5674 |
+| project tests | 43 | 42 |
 
-The longest bench is conv, which took 894 to 917 s a corner in that run, the four corners side by side with the sparam and noise runs of every corner (334 to 415 s each) and the 21 idle runs. The faults check took 23 s.
+The longest bench is conv, which took 568 to 581 s a corner in that run, the four corners side by side with the sparam and noise runs of every corner (230 to 277 s each) and the 21 idle runs. The faults check took 15 s.
 
-The budget below takes each configuration's measured CPU time with 20 % of margin, and counts four more configurations of kind analog for the drawn blocks to come, each at the 201 CPU seconds of signoff/mixer_core.toml.
+The budget below takes each configuration's measured CPU time with 20 % of margin, and counts four more configurations of kind analog for the drawn blocks to come, each at the 115 CPU seconds of signoff/mixer_core.toml.
 
 | part | measured (min) | budget (min) |
 |---|---|---|
-| signoff/rakora.toml | 146.5 | 175.8 |
-| signoff/if_buffer.toml | 6.0 | 7.2 |
-| signoff/mixer_core.toml | 3.4 | 4.0 |
-| project tests, packages and layout | 1.2 | 1.5 |
-| four drawn blocks to come | | 16.1 |
-| total | 157.0 | 204.6 |
+| signoff/rakora.toml | 94.6 | 113.5 |
+| signoff/if_buffer.toml | 3.6 | 4.3 |
+| signoff/mixer_core.toml | 1.9 | 2.3 |
+| project tests, packages and layout | 0.9 | 1.0 |
+| four drawn blocks to come | | 9.2 |
+| total | 100.9 | 130.3 |
 
-The measured run is inside the 200 CPU minutes, but with 20 % of margin and the four drawn blocks to come the budget is 4.6 minutes over, so the drawing of the other blocks must come with savings elsewhere. The same machine is not steady from run to run: a clean-clone run of commit 0057e71, whose circuit and benches differ only in the noise bench's gain, took 21 min 2 s and 146.3 CPU minutes, a budget of 190.1. The earlier design's rakora configuration took 117.4 CPU minutes on a slower machine (Intel Xeon at 2.0 GHz), where one of its whole-circuit runs took 237 s against 189 s here, so the redesign made that configuration about 45 % heavier. On a machine 1.5 times slower than this one the run would take near 34 minutes and 236 CPU minutes, past the budget, and on a 2-core machine of this speed near 80 minutes of wall time, inside CI's 120.
+The same machine is not steady from run to run, and this run is the fastest recorded. Clean-clone runs of commits 0057e71 and 9983e08 on it, whose circuits differ from this one in the pre-amplifier's de-Q alone and whose benches differ at most in the noise bench's gain, took 21 min 2 s and 146.3 CPU minutes, and 22 min 29 s and 157.0 CPU minutes; the cause of the difference was not found. With the slowest of them the budget is 204.6 minutes, 4.6 over, so the drawing of the other blocks must still come with savings elsewhere. On a machine 1.5 times slower than this one the run above would take near 22 minutes and 151 CPU minutes, inside the budget, and the slowest one near 34 minutes and 236 CPU minutes, past it. On a 2-core machine of this speed the slowest would take near 80 minutes of wall time, inside CI's 120. The earlier design's rakora configuration took 117.4 CPU minutes on a slower machine (Intel Xeon at 2.0 GHz), where one of its whole-circuit runs took 237 s against 189 s here.
 
 ### 2.3 Mismatch
 
-CI runs idle with 20 fixed-seed mismatch samples at tt, which give a worst offset of 2.24 mV, an offset sigma of 0.91 mV and a worst 2LO leakage of -73.8 dBm in the run above. `make mismatch` runs 100 samples at tt and 20 at slow_cold and at fast_hot. It was last run on the earlier design (commit e0de099, worst offset 3.19, 2.23 and 4.05 mV) and has not been run on this one.
+CI runs idle with 20 fixed-seed mismatch samples at tt, which give a worst offset of 2.23 mV, an offset sigma of 0.92 mV and a worst 2LO leakage of -73.7 dBm in the run above. `make mismatch` runs 100 samples at tt and 20 at slow_cold and at fast_hot. It was last run on the earlier design (commit e0de099, worst offset 3.19, 2.23 and 4.05 mV) and has not been run on this one.
 
 ### 2.4 Other records
 
-The datasheet also gives each stage's gain and compression at every corner (`make compression`), the gain against LO drive (`make lo_drive`), the absolute maximum RF input from the overdrive bench at fast_hot (-10 dBm available from 100 ohm, where the pre-amplifier's peak Vce reaches 1.57 V against the model's 1.6 V, extracted core, the datasheet's run D), the model's compression against the transistors', the layout of the two drawn blocks and the curves. doc/crossings.rst gives each block's bench at the corner crossings, where the LO pair's peak Vds at +3 dBm of LO reaches 1.557 V at slow_cold_bcs and stands in signoff/pending, doc/design_review.rst the review findings with the tests that cover them, and doc/notes/ the design failures met and their fixes.
+The datasheet also gives each stage's gain and compression at every corner (`make compression`), the gain against LO drive (`make lo_drive`), the absolute maximum RF input from the overdrive bench at fast_hot (-11 dBm available from 100 ohm, where the pre-amplifier's peak Vce reaches 1.566 V against the model's 1.6 V, which -10 dBm reaches with no margin, extracted core, the datasheet's run D), the trade of P1dB against the noise figure over four collector de-Q design points (datasheet section 5.8, run E), the model's compression against the transistors', the layout of the two drawn blocks and the curves. doc/crossings.rst gives each block's bench at the corner crossings, where the LO pair's peak Vds at +3 dBm of LO reaches 1.557 V at slow_cold_bcs and stands in signoff/pending, doc/design_review.rst the review findings with the tests that cover them, and doc/notes/ the design failures met and their fixes.
 
 ## 3. Ports
 
