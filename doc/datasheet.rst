@@ -117,7 +117,7 @@ because ngspice has no periodic noise analysis.
 
 Unless a row says otherwise, the figures come from run A, `bash .ci/run`
 (`make check`, the sign-off of every configuration in signoff/) on a clean
-clone of commit 8104253 on 2026-12-21, in which all three configurations
+clone of commit 52b9e1d on 2026-12-21, in which all three configurations
 gave SIGNOFF PASS. The offset and leakage rows are the worst of 20
 fixed-seed mismatch samples at tt, at the stored code.
 
@@ -507,7 +507,7 @@ The runs that made the figures of this datasheet are listed below.
 Run    Command
 =====  ==========================================================================
 A      `time bash .ci/run` (`make check`) with an empty HOME on a clean clone of
-       commit 8104253, 2026-12-21, the sign-off of every configuration in signoff/
+       commit 52b9e1d, 2026-12-21, the sign-off of every configuration in signoff/
 B      `make compression` (the sweep bench at the trimmed code of each corner,
        single tones of -40, -20 and -15 dBm), 2026-12-21, on commit 08338a2
 C      `make lo_drive` (the sweep bench at -3, 0 and +3 dBm of LO at tt and

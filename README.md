@@ -30,7 +30,7 @@ The two switch quads are in series (Kodkani and Larson, Section II-A). A path fr
 
 ## 2. Results
 
-The figures in this section come from one run of the test command, `time bash .ci/run`, on a clean clone of commit 8104253 with an empty HOME, on 2026-12-21 on an 8-core machine (AMD EPYC). All three configurations gave SIGNOFF PASS and the project's tests gave 146 passed and 0 failed. The datasheet, section 5, lists every row with the same run.
+The figures in this section come from one run of the test command, `time bash .ci/run`, on a clean clone of commit 52b9e1d with an empty HOME, on 2026-12-21 on an 8-core machine (AMD EPYC). All three configurations gave SIGNOFF PASS and the project's tests gave 146 passed and 0 failed. The datasheet, section 5, lists every row with the same run.
 
 ### 2.1 Specification rows
 
@@ -56,30 +56,30 @@ The macro was redesigned for the stretch rows after measuring the earlier design
 
 ### 2.2 CI time
 
-The run took 14 min 24 s of wall time and 100.9 CPU minutes of user time (0.4 of system time). Its parts are listed below.
+The run took 15 min 19 s of wall time and 108.4 CPU minutes of user time (0.4 of system time). Its parts are listed below.
 
 | part | wall time (s) | CPU time, user (s) |
 |---|---|---|
-| packages, layout and build/venv | 11 | |
-| signoff/if_buffer.toml | 50 | 214 |
-| signoff/mixer_core.toml | 27 | 115 |
-| signoff/rakora.toml | 732 | 5674 |
-| project tests | 43 | 42 |
+| packages, layout and build/venv | 10 | |
+| signoff/if_buffer.toml | 52 | 217 |
+| signoff/mixer_core.toml | 28 | 121 |
+| signoff/rakora.toml | 787 | 6120 |
+| project tests | 40 | 40 |
 
-The longest bench is conv, which took 568 to 581 s a corner in that run, the four corners side by side with the sparam and noise runs of every corner (230 to 277 s each) and the 21 idle runs. The faults check took 15 s.
+The longest bench is conv, which took 588 to 621 s a corner in that run, the four corners side by side with the sparam and noise runs of every corner (261 to 282 s each) and the 21 idle runs. The faults check took 15 s. A clean-clone run of commit 8104253, whose circuit and benches are the same, gave the same figures in 14 min 24 s and 100.9 CPU minutes.
 
-The budget below takes each configuration's measured CPU time with 20 % of margin, and counts four more configurations of kind analog for the drawn blocks to come, each at the 115 CPU seconds of signoff/mixer_core.toml.
+The budget below takes each configuration's measured CPU time with 20 % of margin, and counts four more configurations of kind analog for the drawn blocks to come, each at the 121 CPU seconds of signoff/mixer_core.toml.
 
 | part | measured (min) | budget (min) |
 |---|---|---|
-| signoff/rakora.toml | 94.6 | 113.5 |
+| signoff/rakora.toml | 102.0 | 122.4 |
 | signoff/if_buffer.toml | 3.6 | 4.3 |
-| signoff/mixer_core.toml | 1.9 | 2.3 |
-| project tests, packages and layout | 0.9 | 1.0 |
-| four drawn blocks to come | | 9.2 |
-| total | 100.9 | 130.3 |
+| signoff/mixer_core.toml | 2.0 | 2.4 |
+| project tests, packages and layout | 0.8 | 1.0 |
+| four drawn blocks to come | | 9.7 |
+| total | 108.4 | 139.8 |
 
-The same machine is not steady from run to run, and this run is the fastest recorded. Clean-clone runs of commits 0057e71 and 9983e08 on it, whose circuits differ from this one in the pre-amplifier's de-Q alone and whose benches differ at most in the noise bench's gain, took 21 min 2 s and 146.3 CPU minutes, and 22 min 29 s and 157.0 CPU minutes; the cause of the difference was not found. With the slowest of them the budget is 204.6 minutes, 4.6 over, so the drawing of the other blocks must still come with savings elsewhere. On a machine 1.5 times slower than this one the run above would take near 22 minutes and 151 CPU minutes, inside the budget, and the slowest one near 34 minutes and 236 CPU minutes, past it. On a 2-core machine of this speed the slowest would take near 80 minutes of wall time, inside CI's 120. The earlier design's rakora configuration took 117.4 CPU minutes on a slower machine (Intel Xeon at 2.0 GHz), where one of its whole-circuit runs took 237 s against 189 s here.
+The same machine is not steady from run to run, and these two runs are the fastest recorded. Clean-clone runs of commits 0057e71 and 9983e08 on it, whose circuits differ from this one in the pre-amplifier's de-Q alone and whose benches differ at most in the noise bench's gain, took 21 min 2 s and 146.3 CPU minutes, and 22 min 29 s and 157.0 CPU minutes; the cause of the difference was not found. With the slowest of them the budget is 204.6 minutes, 4.6 over, so the drawing of the other blocks must still come with savings elsewhere. On a machine 1.5 times slower than this one the run above would take near 23 minutes and 163 CPU minutes, inside the budget, and the slowest one near 34 minutes and 236 CPU minutes, past it. On a 2-core machine of this speed the slowest would take near 80 minutes of wall time, inside CI's 120. The earlier design's rakora configuration took 117.4 CPU minutes on a slower machine (Intel Xeon at 2.0 GHz), where one of its whole-circuit runs took 237 s against 189 s here.
 
 ### 2.3 Mismatch
 
