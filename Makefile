@@ -9,7 +9,7 @@ CODES      := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 CORNER     ?= tt
 CORNERS    := tt,slow_cold,slow_hot,fast_hot
 
-.PHONY: gain check test trim model sweep compression lo_drive bench crossings mismatch venv plots layout pictures clean
+.PHONY: gain check test trim model sweep compression lo_drive iip2 bench crossings mismatch venv plots layout pictures clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -90,6 +90,21 @@ lo_drive: layout
 	code=$(lastword $(subst :, ,$(filter fast_hot:%,$(TRIMMED)))); \
 	signoff sim signoff/rakora.toml sweep --corner fast_hot --at code=$$code \
 	    --at alo=0.6310 --out build/lo_drive/fast_hot || status=1; \
+	exit $$status
+
+# Second-order intercept at the trimmed code at tt, slow_cold and fast_hot,
+# and over 20 fixed-seed mismatch samples at tt, each run printing the gain
+# of every stage beside the products.
+iip2: layout
+	@status=0; \
+	for pair in $(filter tt:% slow_cold:% fast_hot:%,$(TRIMMED)); do \
+	    corner=$${pair%%:*}; code=$${pair##*:}; \
+	    signoff sim signoff/rakora.toml iip2 --corner $$corner --at code=$$code \
+	        --out build/iip2/$$corner || status=1; \
+	done; \
+	code=$(lastword $(subst :, ,$(filter tt:%,$(TRIMMED)))); \
+	signoff sim signoff/rakora.toml iip2 --corner tt --at code=$$code --samples 20 \
+	    --out build/iip2/samples || status=1; \
 	exit $$status
 
 # ----------------------------------------------------------------------------
