@@ -345,3 +345,107 @@ their own id, until that work lands.
      - None needed. The noise bench takes the IF buffer's .noise from the
        mixer's simulated output resistance (s_if in benches/noise.sp).
      - noise.nf_dsb_db at every corner.
+
+
+5. Review of the second-order and mismatch plan
+===============================================
+
+Whole-circuit runs of the design before the stretch-row work, with two tones
+of -30 dBm and eight mismatch samples at tt, gave IM2 from -49 to -71 dBc
+and a gain sigma of 0.64 dB, almost all of it in the pre-amplifier. The
+plan's section on second-order products and the spread over mismatch was
+then reviewed against those figures. Cases marked "not built yet" stand in
+signoff/pending under their own id until their part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR34
+     - A budget that puts the whole product on the mixer's common mode
+       leaves out the IF buffer's own product. An offset of about 1 mV at
+       the worst of 20 samples and 33 mV at its input make -52 to -61 dBc
+       in an undegenerated pair, and its tail node moves at the beat and
+       couples back to the IF nodes through Cgs.
+     - serious
+     - Not built yet. Three terms (the common mode times its conversion,
+       the mixer's own product and the IF buffer's own product) are each
+       held at -75 dBc or under at the worst of 20 samples, the buffer's by
+       degeneration of gm Rs of 3 or more, with its noise counted.
+     - The IF buffer's block bench over 20 samples with two differential
+       tones and a common-mode tone, when built.
+   * - DR35
+     - A common-mode loop cannot hold the IF nodes at 0 V: an NMOS to VSS
+       has no Vds, and a PMOS source of 10 uA puts 0.2 V on every switch
+       terminal through the 20 kohm returns, 7 to 13 DAC steps off the
+       replica.
+     - serious
+     - Not built yet. The common mode is held from the RF side by a return
+       that shorts the beat frequencies and is open at 24 GHz, which the
+       IF differential does not see because the series quads' mixing
+       function has no DC term.
+     - The IF nodes' common-mode impedance on the whole circuit with the
+       LO running; S11 and the 2LO leakage after the retune, when built.
+   * - DR36
+     - Mirror width and Nx cannot move the gain spread, because the kit
+       draws the HBT's area mismatch once for each instance. A one-instance
+       reference and pair give about 8 % of current, 0.7 dB, and ballast
+       large enough to help breaks the mirror's headroom or the match.
+     - serious
+     - Not built yet. The reference and each side of the pair are built
+       from at least 8 separate Nx=1 instances, for a pre-amplifier share
+       of at most 0.25 dB sigma.
+     - The pre-amplifier's block bench over 20 samples, when built.
+   * - DR37
+     - A 0.15 dB share per core leaves the I/Q pair's gain difference near
+       0.45 dB at the worst of 20 samples, past its 0.3 dB balance.
+     - serious
+     - Not built yet. Each core's own share, its LO buffers included, is
+       held at 0.10 dB sigma.
+     - A bench of one core with its LO buffers over 20 samples, when the
+       I/Q pair is built.
+   * - DR38
+     - Tones 50 MHz apart put IM2 and IM3 on one bin, a window that is not
+       coherent leaks far more than the product, and the IF nodes' common
+       mode settles over about 10 ns, so the bench could not resolve
+       -70 dBc.
+     - serious
+     - Fixed. The bench (benches/iip2.sp) puts tones at 100 and 250 MHz
+       and every product two 25 MHz bins or more apart in a 40 ns Hann
+       window after 40 ns. The symmetric schematic view reads -95.9 dBc.
+       One IF return halved reads -59.3 dBc, and one return 1 % high
+       -92.6 dBc, at the floor; a first-order estimate from the 400 MHz
+       output resistance gives -71 dBc for the halved return, which stands
+       in signoff/pending.
+     - The known-answer runs (tests/cases/iip2_known.toml, schematic view)
+       and the floor run, recorded in doc/notes/iip2-measurements.md.
+   * - DR39
+     - Block benches fed from ideal sources miss the IF nodes' common-mode
+       impedance, which three blocks set, and 5 samples read about 3 dB
+       better than the worst of 20.
+     - minor
+     - Not built yet. The common-mode impedance is taken on the whole
+       circuit, and each short bench runs 20 samples.
+     - The rows on the short benches, when built.
+   * - DR40
+     - A figure for the resistance that the signal sees at the IF nodes
+       disagreed with the two-path estimate of the plan.
+     - minor
+     - Fixed. The noise bench's simulated mixer output resistance is the
+       one figure.
+     - noise.mixer_rout_ohm.
+   * - DR41
+     - The stretch-row work changes the pre-amplifier's gain, the LO swing
+       and the IF buffer, and the input-referred IIP2 moves one for one with
+       the pre-amplifier's gain.
+     - minor
+     - Not built yet. The budget is taken on the design that the stretch
+       rows left, and the bench takes the tone level as its parameter arf,
+       but the runs at -30 and -36 dBm a tone on that design stopped at
+       signoff's time-out on a loaded machine.
+     - `make iip2` and the bench at -36 dBm, when run.

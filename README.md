@@ -89,6 +89,8 @@ CI runs idle with 20 fixed-seed mismatch samples at tt, which give a worst offse
 
 The datasheet also gives each stage's gain and compression at every corner (`make compression`), the gain against LO drive (`make lo_drive`), the absolute maximum RF input from the overdrive bench at fast_hot (-11 dBm available from 100 ohm, where the pre-amplifier's peak Vce reaches 1.566 V against the model's 1.6 V, which -10 dBm reaches with no margin, extracted core, the datasheet's run D), the trade of P1dB against the noise figure over four collector de-Q design points (datasheet section 5.8, run E), the model's compression against the transistors', the layout of the two drawn blocks and the curves. doc/crossings.rst gives each block's bench at the corner crossings, where the LO pair's peak Vds at +3 dBm of LO reaches 1.557 V at slow_cold_bcs and stands in signoff/pending, doc/design_review.rst the review findings with the tests that cover them, and doc/notes/ the design failures met and their fixes.
 
+The second-order bench (benches/iip2.sp, two tones of -30 dBm in a 40 ns Hann window) reads -95.9 dBc on the symmetric schematic view, and its known-answer runs with one IF return unequal are in doc/notes/iip2-measurements.md. Its figures over the corners and over mismatch (`make iip2`) are not made yet: every run of this session stopped at signoff's time-out on a machine loaded by other simulations, and the rows of that work stand in signoff/pending.
+
 ## 3. Ports
 
 The macro's ports are listed below.
@@ -125,6 +127,7 @@ The other make targets are listed below. Each runs its benches through `signoff 
 | `make sweep CORNER=slow_cold CODES=7,8,9` | the whole circuit at one corner over some codes (the sweep bench) |
 | `make compression` | the whole circuit at the trimmed code of each corner (TRIMMED) for single tones of -40, -20 and -15 dBm, with the gain of each stage |
 | `make lo_drive` | the whole circuit at -3, 0 and +3 dBm of LO at tt and slow_cold, and at +3 dBm at fast_hot |
+| `make iip2` | the second-order intercept of the whole circuit at the trimmed code at tt, slow_cold and fast_hot, and over 20 fixed-seed samples at tt |
 | `make plots` | the datasheet curves in doc/figures, from the run of `make check` and the tt run of `make compression` |
 | `make crossings` | each block's bench at the corner crossings |
 | `make mismatch` | idle with 100 samples at tt and 20 at slow_cold and fast_hot |
@@ -157,7 +160,7 @@ The folders are listed below.
 | spice/ | one subcircuit a file, and rakora_top.sp, which joins them |
 | models/ | coil.sp, the lumped coils |
 | layout/ | one Magic script a drawn block, extblock.py (EXTBlock over the rppd bodies) and picture.py |
-| benches/ | the sign-off decks (sparam, idle, startup, noise, dac_block), the command benches conv.tcl and model.tcl with blocks.tcl (block runs, whole-circuit fit and model fit), the block run decks in benches/model/, the whole-circuit deck whole.sp with its sweep bench, the overdrive bench, block benches, the crossing configurations, the scripts gate_law.tcl and whole_fit.tcl, and the ngspice scripts tone_phasor, port_gamma, preamp_mu, compression_point and lo_pair_peaks |
+| benches/ | the sign-off decks (sparam, idle, startup, noise, dac_block), the command benches conv.tcl and model.tcl with blocks.tcl (block runs, whole-circuit fit and model fit), the block run decks in benches/model/, the whole-circuit deck whole.sp with its sweep bench, the overdrive bench, the second-order bench iip2.sp with iip2_tones.sp, block benches, the crossing configurations, the scripts gate_law.tcl and whole_fit.tcl, and the ngspice scripts tone_phasor, port_gamma, preamp_mu, compression_point and lo_pair_peaks |
 | model/ | rakora.sv, the real-number SystemVerilog model |
 | trim/ | the trim routine (routine.py, on cocotb), its runner run.py, and the stored code |
 | signoff/ | the three configurations, the locked limits and corners, pending |
