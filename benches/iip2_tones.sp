@@ -36,9 +36,9 @@ XIFL  ifp ifn  if_load
 
 * The 40 ns window holds 25 MHz bins, so every tone and product sits two
 * bins or more from the next: tones at 100 and 250 MHz, IM2 at 150, IM3 at 50
-* and 400, harmonics at 200 and 500, the sum at 350. A Hann weight holds the
-* leakage of the tones into the IM2 bin under -100 dBc while the bias and the
-* IF nodes' common mode (about 10 ns) still settle. On the schematic view a
+* and 400, harmonics at 200 and 500, the sum at 350. A Hann weight cuts the
+* leakage of the tones into the IM2 bin while the bias and the IF nodes'
+* common mode (about 10 ns) still settle. On the schematic view a
 * rectangular 20 ns window read -58 to -80 dBc as it slid over 6 to 30 ns,
 * and this window -87 to -111 dBc over 20 to 60 ns.
 .save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.ifmp) v(xdut.ifmn) v(xdut.rfcp) v(xdut.rfcn)

@@ -446,6 +446,7 @@ signoff/pending under their own id until their part lands.
      - minor
      - Not built yet. The budget is taken on the design that the stretch
        rows left, and the bench takes the tone level as its parameter arf,
-       but the runs at -30 and -36 dBm a tone on that design stopped at
-       signoff's time-out on a loaded machine.
+       but only the nominal run at tt at -30 dBm a tone (-72.5 dBc) has
+       finished; the others stopped at signoff's time-out on a loaded
+       machine.
      - `make iip2` and the bench at -36 dBm, when run.

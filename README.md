@@ -30,7 +30,7 @@ The two switch quads are in series (Kodkani and Larson, Section II-A). A path fr
 
 ## 2. Results
 
-The figures in this section come from one run of the test command, `time bash .ci/run`, on a clean clone of commit 52b9e1d with an empty HOME, on 2026-12-21 on an 8-core machine (AMD EPYC). All three configurations gave SIGNOFF PASS and the project's tests gave 146 passed and 0 failed. The datasheet, section 5, lists every row with the same run.
+The figures in this section come from one run of the test command, `time bash .ci/run`, on a clean clone of commit 52b9e1d with an empty HOME, on 2026-12-21 on an 8-core machine (AMD EPYC). All three configurations gave SIGNOFF PASS and the project's tests gave 146 passed and 0 failed. The final clean-clone run, of commit d2e7c27, which adds the second-order bench and documents, gave the same figures. The datasheet, section 5, lists every row with the same run.
 
 ### 2.1 Specification rows
 
@@ -56,30 +56,30 @@ The macro was redesigned for the stretch rows after measuring the earlier design
 
 ### 2.2 CI time
 
-The run took 15 min 19 s of wall time and 108.4 CPU minutes of user time (0.4 of system time). Its parts are listed below.
+The final run, of commit d2e7c27, took 19 min 28 s of wall time and 131.7 CPU minutes of user time (0.5 of system time). Its parts are listed below.
 
 | part | wall time (s) | CPU time, user (s) |
 |---|---|---|
-| packages, layout and build/venv | 10 | |
-| signoff/if_buffer.toml | 52 | 217 |
-| signoff/mixer_core.toml | 28 | 121 |
-| signoff/rakora.toml | 787 | 6120 |
-| project tests | 40 | 40 |
+| packages, layout and build/venv | 11 | |
+| signoff/if_buffer.toml | 64 | 259 |
+| signoff/mixer_core.toml | 31 | 131 |
+| signoff/rakora.toml | 990 | 7430 |
+| project tests | 71 | 69 |
 
-The longest bench is conv, which took 588 to 621 s a corner in that run, the four corners side by side with the sparam and noise runs of every corner (261 to 282 s each) and the 21 idle runs. The faults check took 15 s. A clean-clone run of commit 8104253, whose circuit and benches are the same, gave the same figures in 14 min 24 s and 100.9 CPU minutes.
+The longest bench is conv, which took 695 to 738 s a corner in that run, the four corners side by side with the sparam and noise runs of every corner (279 to 342 s each) and the 21 idle runs. The faults check took 25 s. The second-order bench has no row yet, so CI does not run it.
 
-The budget below takes each configuration's measured CPU time with 20 % of margin, and counts four more configurations of kind analog for the drawn blocks to come, each at the 121 CPU seconds of signoff/mixer_core.toml.
+The budget below takes each configuration's measured CPU time with 20 % of margin, and counts four more configurations of kind analog for the drawn blocks to come, each at the 131 CPU seconds of signoff/mixer_core.toml.
 
 | part | measured (min) | budget (min) |
 |---|---|---|
-| signoff/rakora.toml | 102.0 | 122.4 |
-| signoff/if_buffer.toml | 3.6 | 4.3 |
-| signoff/mixer_core.toml | 2.0 | 2.4 |
-| project tests, packages and layout | 0.8 | 1.0 |
-| four drawn blocks to come | | 9.7 |
-| total | 108.4 | 139.8 |
+| signoff/rakora.toml | 123.8 | 148.6 |
+| signoff/if_buffer.toml | 4.3 | 5.2 |
+| signoff/mixer_core.toml | 2.2 | 2.6 |
+| project tests, packages and layout | 1.4 | 1.6 |
+| four drawn blocks to come | | 10.5 |
+| total | 131.7 | 168.5 |
 
-The same machine is not steady from run to run, and these two runs are the fastest recorded. Clean-clone runs of commits 0057e71 and 9983e08 on it, whose circuits differ from this one in the pre-amplifier's de-Q alone and whose benches differ at most in the noise bench's gain, took 21 min 2 s and 146.3 CPU minutes, and 22 min 29 s and 157.0 CPU minutes; the cause of the difference was not found. With the slowest of them the budget is 204.6 minutes, 4.6 over, so the drawing of the other blocks must still come with savings elsewhere. On a machine 1.5 times slower than this one the run above would take near 23 minutes and 163 CPU minutes, inside the budget, and the slowest one near 34 minutes and 236 CPU minutes, past it. On a 2-core machine of this speed the slowest would take near 80 minutes of wall time, inside CI's 120. The earlier design's rakora configuration took 117.4 CPU minutes on a slower machine (Intel Xeon at 2.0 GHz), where one of its whole-circuit runs took 237 s against 189 s here.
+The same machine is not steady from run to run. Clean-clone runs of the same circuit and sign-off benches took 14 min 24 s and 100.9 CPU minutes (commit 8104253), 15 min 19 s and 108.4 (52b9e1d), and 37 min 27 s and 129.0 (1c0745b, while other simulations loaded the machine to about 20 on 8 cores). Runs of commits 0057e71 and 9983e08, whose circuits differ from this one in the pre-amplifier's de-Q alone, took 146.3 and 157.0 CPU minutes; the cause of the spread was not found. With the slowest of them the budget is 204.6 minutes, 4.6 over, so the drawing of the other blocks must still come with savings elsewhere. On a machine 1.5 times slower than this one the final run would take near 29 minutes and 198 CPU minutes, at the edge of the budget. On a 2-core machine of this speed the slowest would take near 80 minutes of wall time, inside CI's 120. The earlier design's rakora configuration took 117.4 CPU minutes on a slower machine (Intel Xeon at 2.0 GHz), where one of its whole-circuit runs took 237 s against 189 s here.
 
 ### 2.3 Mismatch
 
@@ -89,7 +89,7 @@ CI runs idle with 20 fixed-seed mismatch samples at tt, which give a worst offse
 
 The datasheet also gives each stage's gain and compression at every corner (`make compression`), the gain against LO drive (`make lo_drive`), the absolute maximum RF input from the overdrive bench at fast_hot (-11 dBm available from 100 ohm, where the pre-amplifier's peak Vce reaches 1.566 V against the model's 1.6 V, which -10 dBm reaches with no margin, extracted core, the datasheet's run D), the trade of P1dB against the noise figure over four collector de-Q design points (datasheet section 5.8, run E), the model's compression against the transistors', the layout of the two drawn blocks and the curves. doc/crossings.rst gives each block's bench at the corner crossings, where the LO pair's peak Vds at +3 dBm of LO reaches 1.557 V at slow_cold_bcs and stands in signoff/pending, doc/design_review.rst the review findings with the tests that cover them, and doc/notes/ the design failures met and their fixes.
 
-The second-order bench (benches/iip2.sp, two tones of -30 dBm in a 40 ns Hann window) reads -95.9 dBc on the symmetric schematic view, and its known-answer runs with one IF return unequal are in doc/notes/iip2-measurements.md. Its figures over the corners and over mismatch (`make iip2`) are not made yet: every run of this session stopped at signoff's time-out on a machine loaded by other simulations, and the rows of that work stand in signoff/pending.
+The second-order bench (benches/iip2.sp, two tones of -30 dBm in a 40 ns Hann window) reads -95.9 dBc on the symmetric schematic view, and its known-answer runs with one IF return unequal are in doc/notes/iip2-measurements.md. One nominal run at tt gives -72.5 dBc, an IIP2 of +42.5 dBm (extracted mixer core and IF buffer, the note's run). The runs at slow_cold and fast_hot, at -36 dBm a tone and over 20 samples (`make iip2`) stopped at signoff's time-out on a machine loaded by other simulations, and they and the rows of that work stand in signoff/pending.
 
 ## 3. Ports
 

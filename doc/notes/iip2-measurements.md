@@ -23,3 +23,16 @@ The floor moved between -87 and -111 dBc as the window's start moved from 20 to 
 ## 4. Measurements
 
 The two-level slope (-30 and -36 dBm a tone), the nominal runs at tt, slow_cold and fast_hot and the 20 fixed-seed samples at tt were started with the commands of `make iip2` on commit 7e5221f, run one by one so that the samples did not wait for the corners. The machine was loaded far past its cores by other simulations (load near 20 on 8 cores), and every run stopped at signoff's time-out: first at 30 minutes of wall time, then, with the bench's time-out raised to 60 minutes, at 60 minutes with about 14 CPU minutes done. The samples were stopped after 40 minutes to free the cores. No figure of these runs is recorded. An unloaded 40 ns run of the extracted view took 7.2 CPU minutes (commit 95cf060 less its window change), so an 80 ns run needs about 15, and 20 samples about 5 CPU hours. A coarser time step, checked against the floor above, would make the samples cheaper.
+
+One nominal run at tt did finish, made in another working tree whose circuit is that of main and whose bench is that of commit 95cf060 (`signoff sim signoff/rakora.toml iip2 --corner tt`, extracted mixer core and IF buffer, code 6). It gives the figures below.
+
+| figure | value |
+|---|---|
+| IM2 at the output | -72.5 dBc (IIP2 +42.5 dBm) |
+| differential IM2 at the IF nodes | -76.2 dBc |
+| common-mode product at the IF nodes | -33.1 dBc of the differential signal |
+| product at the collectors | 0.70 uV differential, 0.040 mV common mode |
+| gain, pre-amplifier / mixer / IF buffer / total | 12.57 / -5.08 / 0.14 / 7.62 dB |
+
+The nominal design thus meets +40 dBm at tt by 2.5 dB. The output's product is 3.7 dB above the IF nodes' differential one, so part of it is made in the IF buffer. Whether the worst of 20 samples holds +40 dBm is not known yet.
+
