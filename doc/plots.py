@@ -202,6 +202,8 @@ def trade(out):
                   color=COLOURS[corner], label=corner, markersize=3)
         kept = [(float(row["nf_dsb_db"]), float(row["p1db_dbm"]))
                 for row in rows if row["corner"] == corner and row["kept"] == "1"]
+        if len(kept) != 1:
+            raise MissingRun(f"{len(kept)} kept design points at {corner} in {path}")
         axes.plot(*zip(*kept), "o", color=COLOURS[corner], fillstyle="none", markersize=8)
         if corner == "slow_hot":
             for ohm, nf, p1db in points:
