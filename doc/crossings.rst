@@ -11,8 +11,11 @@ Rakora corner crossings
 
 The four sign-off corners pair slow transistors with slow passives and a
 slow HBT, and fast with fast. Each block's shortest bench was also run at
-the crossings that the specification's ranges allow, which no sign-off
-corner names. The cases are listed below.
+four crossings that the specification's ranges allow, which no sign-off
+corner names. The cases are listed below. They leave out cold at 1.32 V,
+where the LO pair exceeds the 1.5 V rows at 0 dBm of LO, and the kit
+model's 1.6 V at +3 dBm, or at 0 dBm with slow transistors and bcs passives;
+that case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -58,15 +61,16 @@ benches/crossings.toml preamp_block`, as `make crossings` runs it, on
 2026-12-21 at commit 08338a2), after its collector de-Q was raised from 100
 to 120 ohm; no other block changed.
 
-One case misses a row. At slow_cold_bcs the LO pair's peak Vds at +3 dBm of
-LO reaches 1.557 V against the 1.5 V that the rows lo_stress_vds and
-lo_stress_vdg hold at fast_hot. There the rsil core gives the LO buffers 38 %
-more current than at slow_cold, because its resistor is at bcs, while the
-slow transistors and the 1.08 V supply put the tail lowest. A tail divider
-of 1.3 kohm in place of 1.7 kohm gave 1.542 V (scratch run), so the case
-stands in signoff/pending. No other block stopped working or missed a row or
-budget. The IF buffer's 1 dB point is closest to its limit at fast_hot at
-1.08 V (0.252 V against 0.25 V).
+Of the four cases, one misses a row. At slow_cold_bcs the LO pair's peak Vds
+at +3 dBm of LO reaches 1.557 V against the 1.5 V that the rows
+lo_stress_vds and lo_stress_vdg hold at fast_hot. There the rsil core gives
+the LO buffers 38 % more current than at slow_cold, because its resistor is
+at bcs, while the slow transistors and the 1.08 V supply put the tail
+lowest. A tail divider of 1.3 kohm in place of 1.7 kohm gave 1.542 V
+(scratch run), so the case stands in signoff/pending. In these four cases no
+other block stopped working or missed a row or budget. The IF buffer's 1 dB
+point is closest to its limit at fast_hot at 1.08 V (0.252 V against
+0.25 V).
 
 2. Pre-amplifier
 ================

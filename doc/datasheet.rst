@@ -195,12 +195,14 @@ from the DAC's DC run, and gate_law the largest distance of a code from that
 law. startup_band holds the reference current 10 us after the ramp within
 15 % of n UT ln(8) / R, so a core that stays off fails it, and startup_flat
 holds the flat core's current against a copy held conducting. The LO stress
-rows are taken at +3 dBm of LO from 100 ohm at fast_hot alone, the corner
-of the highest supply and the fastest devices, on the LO buffer's bench into
-the extracted mixer core and fed from the bias block. At the crossing of
-slow transistors with bcs passives, which no sign-off corner names, the
-peak Vds reaches 1.557 V (doc/crossings.rst), and that case stands in
-signoff/pending. The last four rows
+rows are taken at +3 dBm of LO from 100 ohm at fast_hot alone, on the LO
+buffer's bench into the extracted mixer core and fed from the bias block.
+Their 1.5 V is the project's limit; the kit model's limit is 1.6 V. The
+pair's peak Vds is higher cold at 1.32 V than at fast_hot. There it exceeds
+the 1.5 V of these rows at 0 dBm of LO, and the kit model's 1.6 V at +3 dBm.
+At the crossing of slow transistors with bcs passives at 1.08 V, which no
+sign-off corner names, the peak Vds at +3 dBm reaches 1.557 V
+(doc/crossings.rst). Both cases stand in signoff/pending. The last four rows
 belong to the drawn blocks' own configurations and are taken on each block
 alone; if_buffer_compression is the peak differential output at 1 dB of
 compression, and if_buffer_level_loop the phase margin of the IF buffer's
@@ -279,7 +281,8 @@ slow_cold  8.16    8.65    8.77   0.50, 0.58, 0.61
 The gain moves by -0.77 and +0.34 dB at tt and by -0.49 and +0.12 dB at
 slow_cold. At +3 dBm at fast_hot the LO pair's peak Vds is 1.471 V and its
 peak Vdg 1.106 V, with 0.64 V at the switch gates, inside the 1.5 V that the
-rows lo_stress_vds and lo_stress_vdg hold.
+rows lo_stress_vds and lo_stress_vdg hold. The +3 dBm column is no rating.
+Cold at 1.32 V, +3 dBm of LO drives the LO pair past the kit model's 1.6 V.
 
 5.7 Absolute maximum RF input
 -----------------------------

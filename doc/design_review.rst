@@ -26,7 +26,8 @@ figure that cover it.
    * - DR1
      - A 3 mA LO tail into a 633 ohm tank asks for 1.2 V a side, so the pair
        clips and the off device sees 1.6 to 2.0 V of Vds and Vdg at
-       fast_hot against the model's 1.5 V.
+       fast_hot against the project's 1.5 V (the kit model's limit is
+       1.6 V).
      - serious
      - Tail 1.5 mA at tt (PTAT), tank de-Q'd to about 480 ohm, swing set by
        (2/pi) I Rp.
@@ -284,9 +285,11 @@ their own id, until that work lands.
        buffers a current that is flat over temperature, and a wider,
        neutralised pair with a tail that follows the supply gives near
        0.6 V at the gates. The pair still does not limit
-       (doc/notes/lo_buffer-no-limiting.md), and at the crossing of slow
-       transistors with bcs passives the peak Vds at +3 dBm reaches
-       1.557 V, which stands in signoff/pending.
+       (doc/notes/lo_buffer-no-limiting.md). The peak Vds is higher cold
+       at 1.32 V than at fast_hot: past the project's 1.5 V at 0 dBm of
+       LO, past the kit model's 1.6 V at +3 dBm. At the crossing of slow transistors with
+       bcs passives it reaches 1.557 V at +3 dBm. Both stand in
+       signoff/pending.
      - The rows lo_stress_vds and lo_stress_vdg (1.471 and 1.105 V at
        fast_hot and +3 dBm); `make lo_drive`; the startup_flat row.
    * - DR21

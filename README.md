@@ -87,7 +87,7 @@ CI runs idle with 20 fixed-seed mismatch samples at tt, which give a worst offse
 
 ### 2.4 Other records
 
-The datasheet also gives each stage's gain and compression at every corner (`make compression`), the gain against LO drive (`make lo_drive`), the absolute maximum RF input from the overdrive bench at fast_hot (-11 dBm available from 100 ohm, where the pre-amplifier's peak Vce reaches 1.566 V against the model's 1.6 V, which -10 dBm reaches with no margin, extracted core, the datasheet's run D), the trade of P1dB against the noise figure over four collector de-Q design points (datasheet section 5.8, run E), the model's compression against the transistors', the layout of the two drawn blocks and the curves. doc/crossings.rst gives each block's bench at the corner crossings, where the LO pair's peak Vds at +3 dBm of LO reaches 1.557 V at slow_cold_bcs and stands in signoff/pending, doc/design_review.rst the review findings with the tests that cover them, and doc/notes/ the design failures met and their fixes.
+The datasheet also gives each stage's gain and compression at every corner (`make compression`), the gain against LO drive (`make lo_drive`), the absolute maximum RF input from the overdrive bench at fast_hot (-11 dBm available from 100 ohm, where the pre-amplifier's peak Vce reaches 1.566 V against the model's 1.6 V, which -10 dBm reaches with no margin, extracted core, the datasheet's run D), the trade of P1dB against the noise figure over four collector de-Q design points (datasheet section 5.8, run E), the model's compression against the transistors', the layout of the two drawn blocks and the curves. doc/crossings.rst gives each block's bench at four corner crossings, where the LO pair's peak Vds at +3 dBm of LO reaches 1.557 V at slow_cold_bcs; those crossings leave out cold at 1.32 V, where the LO pair exceeds the project's 1.5 V rows at 0 dBm of LO, and the kit model's 1.6 V at +3 dBm, or at 0 dBm with slow transistors and bcs passives; both cases stand in signoff/pending. doc/design_review.rst gives the review findings with the tests that cover them, and doc/notes/ the design failures met and their fixes.
 
 The second-order bench (benches/iip2.sp, two tones of -30 dBm in a 40 ns Hann window) reads -95.9 dBc on the symmetric schematic view, and its known-answer runs with one IF return unequal are in doc/notes/iip2-measurements.md. One nominal run at tt gives -72.5 dBc, an IIP2 of +42.5 dBm (extracted mixer core and IF buffer, the note's run). The runs at slow_cold and fast_hot, at -36 dBm a tone and over 20 samples (`make iip2`) stopped at signoff's time-out on a machine loaded by other simulations, and they and the rows of that work stand in signoff/pending.
 

@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-With the tail held at a fixed replica voltage (I R, 0.32 V at fast_hot), a 40 um pair with a 0.67 V drain swing reached 1.61 V of peak Vds at +3 dBm of LO at fast_hot, past the kit model's 1.5 V (lo_buffer_block at lo_dbm=3, scratch runs of 2026-12-21).
+With the tail held at a fixed replica voltage (I R, 0.32 V at fast_hot), a 40 um pair with a 0.67 V drain swing reached 1.61 V of peak Vds at +3 dBm of LO at fast_hot, past the project's 1.5 V limit and the kit model's 1.6 V (lo_buffer_block at lo_dbm=3, scratch runs of 2026-12-21).
 
 ## 2. Cause
 

@@ -10,4 +10,4 @@ The pair's common source carries both gate capacitances, so at 12 GHz the pair w
 
 ## 3. Fix
 
-None within the stress limit. The nominal swing is set near 0.6 V at the gates, where the mixer's gain depends least on it, and the +3 dBm case is held to 1.5 V of peak Vds. The gain at -3 dBm at tt stays about 1.1 dB under the 0 dBm gain.
+None within the stress limit. The nominal swing is set near 0.6 V at the gates, where the mixer's gain depends least on it, and the +3 dBm case is held to the project's 1.5 V of peak Vds at fast_hot; cold at 1.32 V it is not (signoff/pending). The gain at -3 dBm at tt stays about 1.1 dB under the 0 dBm gain.

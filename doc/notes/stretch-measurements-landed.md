@@ -36,4 +36,4 @@ The gain against the LO drive at the trimmed code is listed below.
 | tt        | 9.18 | 10.60 | 11.27 | 0.31, 0.40, 0.47 |
 | slow_cold | 7.02 |  7.99 |  8.49 | 0.27, 0.32, 0.36 |
 
-At +3 dBm at fast_hot the LO pair's peak Vds is 1.523 V and its peak Vdg 1.206 V, with 0.546 V at the switch gates, so the pair exceeds the kit model's 1.5 V. The gain follows the LO drive because the LO pair does not limit and the swing at the gates is short of the switches' need.
+At +3 dBm at fast_hot the LO pair's peak Vds is 1.523 V and its peak Vdg 1.206 V, with 0.546 V at the switch gates, so the pair exceeds the project's 1.5 V limit (the kit model's limit is 1.6 V). The gain follows the LO drive because the LO pair does not limit and the swing at the gates is short of the switches' need.
